@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/needle_guard.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all powerup sizing test pytest signoff corners clean
+.PHONY: all powerup layout sizing test pytest signoff corners clean
 
 all: powerup
 
@@ -11,6 +11,11 @@ all: powerup
 powerup:
 	signoff sim $(CONFIG) ramp10 --corner tt --samples 0 --out build/powerup
 	$(PYTHON) doc/plot_powerup.py build/powerup build/powerup.png
+
+# Drawn leaf cells, written to build/gds/
+layout:
+	$(PYTHON) layout/bg_pnp.py
+	$(PYTHON) layout/bg_res.py
 
 sizing:
 	$(PYTHON) sizing/sweep.py
@@ -21,7 +26,7 @@ pytest:
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)
 
-test: sizing pytest signoff
+test: layout sizing pytest signoff
 
 clean:
 	rm -rf build

@@ -282,3 +282,19 @@ Hysteresis read 20 mV high
    Symptom: VDD_OK hysteresis of 57.8 mV and VCC_OK of 69.8 mV on 10 mV/us ramps (vccok, tt), against
    about 31 and 50 mV from the comparator alone. Cause: the comparator's delay of about 0.9 us acts on
    both edges. Fix: the vccok bench ramps at 2 mV/us through the trips, giving 29.8 and 44.0 mV.
+
+Layout
+------
+
+PNP array fails psdm.1 between the cells
+   Symptom: 55 psdm.1 violations (p+ implant spacing 0.38 um) between neighbouring cells of the
+   4 x 5 array (``signoff run signoff/bg_pnp.toml --only drc,lvs``). Cause: the kit's PNP cell draws
+   its p+ implant to its own 6.7 um edge, so at the 6.72 um pitch (kept for difftap.3) the implants
+   of two cells are 0.02 um apart. Fix: p+ implant drawn across every gap between the cells' outer
+   implant rings, which lie over the collector rings only.
+
+Resistor ratio row judged at the typical corner only
+   Symptom: the r2_r1 row passed with 30 values, and signoff noted that resistors were typical in
+   every run (``signoff run signoff/bg_res.toml -j 2``). Cause: a row with samples runs its mismatch
+   at the typical corner unless it names its corners. Fix: the row lists tt, ss_cold and ff_hot; 90
+   values from 2.9972 to 3.0042.

@@ -28,8 +28,4 @@ xdummy12 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 xdummy13 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 xdummy14 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* estimated wire loads (remove when drawn)
-cwire_e1 E1 VSS 10f
-cwire_e2 E2 VSS 10f
-
 .ends bg_pnp

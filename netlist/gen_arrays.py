@@ -28,17 +28,17 @@ def bg_res(trim_l):
     chain("r21", "OUT12", "LV3", 20, out)
     out += ["", "* R22, 4 units, 50 kOhm"]
     chain("r22", "LV3", "LV2", 4, out)
-    out += ["", "* R3, 2 units and a trim segment"]
-    chain("r3", "LV2", "r3_2", 2, out)
-    out += ["* trim pair of 3.9 kOhm strips: R3 = 26.95 kOhm puts OUT12 at the zero-TC point of the kit's PNP",
-            f"xr3_trima r3_2 E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l={trim_l}",
-            f"xr3_trimb r3_2 E2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l={trim_l}"]
-    out += ["", "* dummies, one unit at each end of the array"]
+    out += ["", "* R3, 2 units with the trim pair between them (the trim sits at the array's centre)",
+            "xr3_1a LV2 r3_1 VSS " + STRIP,
+            "xr3_1b LV2 r3_1 VSS " + STRIP,
+            "* trim pair of 3.9 kOhm strips: R3 = 26.95 kOhm puts OUT12 at the zero-TC point of the kit's PNP",
+            f"xr3_trima r3_1 r3_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l={trim_l}",
+            f"xr3_trimb r3_1 r3_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l={trim_l}",
+            "xr3_2a r3_2 E2 VSS " + STRIP,
+            "xr3_2b r3_2 E2 VSS " + STRIP]
+    out += ["", "* dummies, one strip at each end of each row"]
     for i in range(1, 5):
         out.append(f"xdummy{i} VSS VSS VSS {STRIP}")
-    out += ["", "* estimated wire loads (remove when drawn)"]
-    for n in ("OUT12", "LV1", "LV3", "LV2", "E2"):
-        out.append(f"cwire_{n.lower()} {n} VSS 15f")
     out += ["", ".ends bg_res"]
     return "\n".join(out) + "\n"
 
