@@ -1,6 +1,6 @@
 * Bandgap loop amplifier and bias
 
-.subckt bg_ota INN INP OUT TAIL VBP VBN VBT HOLD LOOP_OK VCC VSS
+.subckt bg_ota INN INP OUT TAIL VBP VBN VBT HOLD LOOP_OK XHOLD VCC VSS
 
 * PTAT bias generator, weak-inversion beta multiplier
 xpbias_a VBP VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; unit: pfet tt L8 G8 1.28e-7 A/um -> 0.25 uA
@@ -105,11 +105,64 @@ xpok_stay NOK VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 
 xpok_enter NOKP VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; another 0.09 uA until LOOP_OK: enters at 0.72 uA
 xpok_switch NOK LOOP_OK NOKP VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* LOOP_OK = not (NOK or HOLD)
+* mirror sense: PSN falls once the pair has charged the mirror to near its running level
+* a mirror device without degeneration at under half its current trips XD about 0.1 V under its running level
+xnps PSN XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpps PSN VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half unit
+xpps_1 XHOLD_N PSN VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnps_1 XHOLD_N PSN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpps_2 XHOLD XHOLD_N VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnps_2 XHOLD XHOLD_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* X hold until the mirror is ready
+* X is tied to a diode replica of xnout fed with 11 bias units, the second stage's running share, so
+* OUT12 cannot ride to the load's ceiling while the pair is still off; LOOP_OK counts only after the hold
+xphs_sw HSS XHOLD_N VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs_01 XR VBP HSS VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs_02 XR VBP HSS VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs_03 XR VBP HSS VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs_04 XR VBP HSS VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs_05 XR VBP HSS VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs_06 XR VBP HSS VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs_07 XR VBP HSS VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs_08 XR VBP HSS VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs_09 XR VBP HSS VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs_10 XR VBP HSS VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xphs_11 XR VBP HSS VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnhs_rep XR XR XSR VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; replica of xnout
+xnhs_lim XSR VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; replica of xnlimit
+* the limit of the second stage is bypassed while held, so xnout sinks the replica's current
+xnhs_bypass XS XHOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnhs_bypass_rep XSR XHOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnhs_tie X XHOLD XR VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail pre-charge until the pair conducts
+* the pair's wells hang on TAIL as a few pF; eight units charge them before the pair may switch
+xppc_1 PC VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppc_2 PC VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppc_3 PC VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppc_4 PC VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppc_5 PC VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppc_6 PC VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppc_7 PC VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppc_8 PC VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppc_sw TAIL PCB PC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pre-charge end: a small fifth device of the pair conducts once TAIL reaches the pair's level
+xpcs PCS INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 1/20 of a side, common to both: no offset
+xnpcs PCS VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 15 nA
+* PCS cannot rise above TAIL: an NMOS against a half unit reads it
+xppcs_1 PCBN VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpcs_1 PCBN PCS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppcs_2 PCB PCBN VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnpcs_2 PCB PCBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* LOOP_OK = not (NOK or HOLD or XHOLD)
 xpnor_a NORM NOK VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long gates: NOK moves slowly
-xpnor_b OKB HOLD NORM VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpnor_b NORM2 HOLD NORM VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpnor_c OKB XHOLD NORM2 VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnnor_a OKB NOK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnnor_b OKB HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnnor_c OKB XHOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpinv_1 OKN OKB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xninv_1 OKN OKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The output stage pulls up only through two bias units, so LOOP_OK stays low
@@ -134,5 +187,15 @@ cwire_nok NOK VSS 5f
 cwire_nokp NOKP VSS 2f
 cwire_loop_ok LOOP_OK VSS 10f
 cwire_oks OKS VSS 2f
+cwire_xhold XHOLD VSS 5f
+cwire_xhold_n XHOLD_N VSS 5f
+cwire_xr XR VSS 5f
+cwire_xsr XSR VSS 2f
+cwire_hss HSS VSS 2f
+cwire_pc PC VSS 2f
+cwire_pcs PCS VSS 5f
+cwire_psn PSN VSS 5f
+cwire_pcbn PCBN VSS 2f
+cwire_pcb PCB VSS 2f
 
 .ends bg_ota
