@@ -20,6 +20,8 @@ PLATEAU_TOLERANCE_V = 1e-4
 LOGIC_FLOOR_V = 1.0
 
 SETTLE_BAND = 0.02
+# A runt of RST_N is judged against VCC, only where VCC is at the logic floor or above.
+RUNT_FLOOR_V = LOGIC_FLOOR_V
 RELEASE_DEADLINE_S = 10e-6
 TAP_TOLERANCE = 0.06
 TAP_NOMINALS = (("v12", 1.2), ("v10", 1.0), ("v08", 0.8), ("v06", 0.6), ("v05", 0.5), ("v04", 0.4))
@@ -265,7 +267,7 @@ def release_time(t, rst_n, vcc, start, stop):
 
 # benches
 
-def ramp(table, with_final=True):
+def ramp(table, with_final=True, line_check=False):
     t, source, vcc, v12, enbl, rst_n = columns(table, "time", "vcc_src", "vcc", "v12", "enbl", "rst_n")
     final = float(v12[-1])
 
@@ -292,6 +294,28 @@ def ramp(table, with_final=True):
             raise NotFound("V12 final is not positive")
         return abs(value_at(t, v12, rises[0]) - final) / final * 100
 
+    def overshoot():
+        if final <= 0:
+            raise NotFound("V12 final is not positive")
+        return max(0.0, (float(np.max(v12)) - final) / final * 100)
+
+    def rises_of(signal):
+        return lambda: len(logic_edges(t, signal, vcc)[0])
+
+    def runt():
+        time = release_time(t, rst_n, vcc, float(t[0]), float(t[-1]))
+        if time is None:
+            raise NotFound("RST_N is not released at the end of the run")
+        judged = (t < time) & (vcc >= RUNT_FLOOR_V)
+        if not judged.any():
+            return 0.0
+        return max(0.0, float(np.max(rst_n[judged] / vcc[judged])) * 100)
+
+    def line():
+        if final <= 0:
+            raise NotFound("V12 final is not positive")
+        return abs(value_at(t, v12, crossing()) - final) / final * 100
+
     figures = Figures()
     if with_final:
         figures.add("v12", lambda: final)
@@ -300,6 +324,12 @@ def ramp(table, with_final=True):
     figures.add("enbl_err_pct", enbl_error)
     if with_final:
         figures.add("v12_peak", lambda: np.max(v12))
+    figures.add("overshoot_pct", overshoot)
+    figures.add("enbl_rises", rises_of(enbl))
+    figures.add("rstn_rises", rises_of(rst_n))
+    figures.add("rstn_runt_pct", runt)
+    if line_check:
+        figures.add("line_pct", line)
     return figures
 
 
@@ -308,7 +338,7 @@ def ramp10(table):
 
 
 def ramp1ms(table):
-    return ramp(table, with_final=False)
+    return ramp(table, with_final=False, line_check=True)
 
 
 def box(temperature, values):
@@ -499,8 +529,24 @@ SEQUENCE_LEVELS = (
 LOGIC_VCC = ("rst_n", "enbl", "vcc_ok", "vdd_ok")
 
 
+# Times in us of the restart deck's stimulus (bench/restart.sp), as above.
+RESTART_RESTARTS = (
+    ("power_up", 1, 11, 40),
+    ("restart_0v5_10us", 93, 103, 135),
+    ("restart_1v0_10us", 188, 198, 230),
+    ("restart_1v5_10us", 283, 293, 325),
+)
+RESTART_LEVELS = (
+    ("vcc_src", 30, "vdd"), ("vcc_src", 70, 0.5), ("vcc_src", 165, 1.0), ("vcc_src", 260, 1.5),
+    ("vcc_src", 325, "vdd"), ("vdd_src", 325, "vcore"),
+)
+
+
 class Sequence:
     """The sequence bench's checks; each failed check is one wrong state."""
+
+    restarts = SEQUENCE_RESTARTS
+    schedule = SEQUENCE_LEVELS
 
     def __init__(self, table):
         names = ("time", "vcc_src", "vcc", "vdd_src", "vdd", "enbl", "vcc_ok", "vdd_ok",
@@ -519,7 +565,7 @@ class Sequence:
     def check_schedule(self):
         vdd = float(self.signals["vcc_src"][-1])
         vcore = float(self.signals["vdd_src"][-1])
-        for name, time, level in SEQUENCE_LEVELS:
+        for name, time, level in self.schedule:
             expected = {"vdd": vdd, "vcore": vcore}.get(level, level)
             value = value_at(self.t, self.signals[name], time * US)
             if abs(value - expected) > 1e-3:
@@ -595,7 +641,7 @@ class Sequence:
 
     def run(self):
         self.check_schedule()
-        for restart in SEQUENCE_RESTARTS:
+        for restart in self.restarts:
             self.restart(*restart)
         self.taps("power_up.taps", 40)
         self.all_high("vcc_dip.recovered", 125, 130)
@@ -627,12 +673,35 @@ class Sequence:
         return figures
 
 
+class Restart(Sequence):
+    """The restart bench: the sequence's checks on the power-up and the three partly discharged restarts."""
+
+    restarts = RESTART_RESTARTS
+    schedule = RESTART_LEVELS
+
+    def run(self):
+        self.check_schedule()
+        for restart in self.restarts:
+            self.restart(*restart)
+        self.taps("power_up.taps", 40)
+        self.vcc_low()
+        self.reference_invalid()
+        self.taps("end.taps", 325)
+        figures = Figures()
+        figures.add("errors", lambda: len(self.failures))
+        return figures
+
+
 def sequence(table):
     return Sequence(table).run()
 
 
-def sequence_report(table):
-    checks = Sequence(table)
+def restart(table):
+    return Restart(table).run()
+
+
+def sequence_report(table, checks_class=Sequence):
+    checks = checks_class(table)
     figures = checks.run()
     return figures, checks.failures, checks.checked
 
@@ -642,14 +711,16 @@ def sequence_report(table):
 BENCHES = {
     "ramp10": ramp10, "ramp1ms": ramp1ms, "tempco": tempco, "iq": iq,
     "vddok_ramp": vddok_ramp, "vddok_step": vddok_step, "vccok": vccok,
-    "glitch": glitch, "sequence": sequence,
+    "glitch": glitch, "sequence": sequence, "restart": restart,
 }
+REPORTED = {"sequence": Sequence, "restart": Restart}
 
 DECIMALS = {
     "v12": 6, "v12_peak": 6, "fall_v": 5, "threshold_v": 5, "vccok_fall_v": 5, "vddok_fall_v": 5,
     "settle_us": 3, "release_us": 3, "delay_us": 3, "enbl_err_pct": 4, "box_pct": 4,
     "out12_box_pct": 4, "drift_ppm": 3, "icc_ua": 4, "vccok_hyst_mv": 3, "vddok_hyst_mv": 3,
-    "dv_mv": 3, "errors": 0,
+    "dv_mv": 3, "errors": 0, "overshoot_pct": 3, "enbl_rises": 0, "rstn_rises": 0,
+    "rstn_runt_pct": 2, "line_pct": 4,
 }
 
 
@@ -671,8 +742,8 @@ def main(argv=None):
         table = read_table(path)
         rows = len(next(iter(table.values())))
         print(f"measure: {arguments.bench} from {path}, {rows} rows", file=sys.stderr)
-        if arguments.bench == "sequence":
-            figures, failures, checked = sequence_report(table)
+        if arguments.bench in REPORTED:
+            figures, failures, checked = sequence_report(table, REPORTED[arguments.bench])
             for line in failures:
                 print(line)
             print(f"measure: {checked} checks, {len(failures)} failed", file=sys.stderr)

@@ -298,3 +298,23 @@ Resistor ratio row judged at the typical corner only
    every run (``signoff run signoff/bg_res.toml -j 2``). Cause: a row with samples runs its mismatch
    at the typical corner unless it names its corners. Fix: the row lists tt, ss_cold and ff_hot; 90
    values from 2.9972 to 3.0042.
+
+Start-up cell gate contacts too near the p+ diffusion
+   Symptom: 288 Magic errors 'poly contact spacing to P-diffusion < 0.235um (licon.9 + psdm.5a)'
+   along every PMOS gate contact of bg_start (``signoff run signoff/bg_start.toml --only drc,lvs``).
+   Cause: the gate contacts of both rows kept the nfet generator's 0.19 um from the diffusion edge;
+   the pfet generator keeps 0.235 um. Fix: gate contact distance by row, 0.19 um for NMOS and
+   0.235 um for PMOS.
+
+Amplifier gate contacts too near p+ diffusion
+   Symptom: 240 licon.9 + psdm.5a violations (poly contact to p+ diffusion under 0.235 um) at
+   every PMOS gate contact of bg_ota (``signoff run signoff/bg_ota.toml --only drc,lvs``). Cause:
+   the gate contacts sat 0.19 um below the diffusion, the NMOS generator's spacing. Fix: 0.24 um
+   for every gate contact.
+
+Amplifier diffusions out of latch-up reach
+   Symptom: 93 LU.3 and 12 LU.2 violations (diffusion more than 15 um from a tap of the other
+   type) inside the MOS blocks of bg_ota (``signoff run signoff/bg_ota.toml --only drc,lvs``).
+   Cause: the blocks' tap rings alone are too far from the middle rows; the input pair's 25 um
+   fingers kept 8 more past 15 um after tap strips were added. Fix: a tap strip joined to the
+   ring under every row, and the pair drawn as four fingers of 12.5 um.

@@ -41,13 +41,4 @@ xnpull2_src P2 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=
 xnpull3_sw LV3 XHOLD P3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnpull3_src P3 VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads (remove when drawn)
-cwire_k K VSS 5f
-cwire_sn SN VSS 5f
-cwire_hold HOLD VSS 10f
-cwire_assist ASSIST VSS 10f
-cwire_boost BOOST VSS 5f
-cwire_p2 P2 VSS 5f
-cwire_p3 P3 VSS 5f
-
 .ends bg_start

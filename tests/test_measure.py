@@ -145,7 +145,8 @@ def test_ramp_release_before_crossing_is_zero():
     result = measure.ramp1ms(table)
     assert result["release_us"] == 0.0
     assert result["settle_us"] == 0.0
-    assert set(result) == {"settle_us", "release_us", "enbl_err_pct"}
+    assert set(result) == {"settle_us", "release_us", "enbl_err_pct", "overshoot_pct", "enbl_rises",
+                           "rstn_rises", "rstn_runt_pct", "line_pct"}
 
 
 def test_ramp_uses_end_of_ramp_at_2v7_corner():
@@ -183,9 +184,82 @@ def test_ramp_without_release_prints_the_rest():
     result = measure.ramp10(table)
     assert "release_us" not in result
     assert "not released" in result.missing["release_us"]
-    assert set(result) == {"v12", "settle_us", "enbl_err_pct", "v12_peak"}
+    assert set(result) == {"v12", "settle_us", "enbl_err_pct", "v12_peak", "overshoot_pct", "enbl_rises",
+                           "rstn_rises"}
+    assert set(result.missing) == {"release_us", "rstn_runt_pct"}
     table["enbl"] = np.zeros_like(table["time"])
-    assert set(measure.ramp10(table).missing) == {"release_us", "enbl_err_pct"}
+    result = measure.ramp10(table)
+    assert set(result.missing) == {"release_us", "enbl_err_pct", "rstn_runt_pct"}
+    assert result["enbl_rises"] == 0
+
+
+def ringing_table(peak, final=1.2, stop_us=51.0):
+    """A tap that rises to peak at 12 us and then decays to final."""
+    table = ramp_table(stop_us=stop_us)
+    t = table["time"]
+    table["v12"] = pwl(t, [(0, 0), (8, 0), (12, peak), (20, final), (stop_us, final)])
+    return table
+
+
+@pytest.mark.parametrize("peak, expected", [(1.26, 5.0), (1.23, 2.5), (1.2, 0.0)])
+def test_ramp_overshoot_over_its_own_final(peak, expected):
+    assert measure.ramp10(ringing_table(peak))["overshoot_pct"] == pytest.approx(expected, abs=1e-3)
+    # relative to each run's own final value, not to 1.2 V
+    assert measure.ramp10(ringing_table(peak * 1.05, final=1.26))["overshoot_pct"] == \
+        pytest.approx(max(0.0, (peak * 1.05 - 1.26) / 1.26 * 100), abs=1e-3)
+
+
+def test_ramp_overshoot_of_a_tap_from_above_is_zero():
+    table = ringing_table(1.2)
+    t = table["time"]
+    table["v12"] = pwl(t, [(0, 0), (8, 0), (12, 1.1), (20, 1.2), (51, 1.2)])
+    assert measure.ramp10(table)["overshoot_pct"] == 0.0
+
+
+def test_ramp_counts_enbl_and_rst_n_rises():
+    table = ramp_table()
+    assert measure.ramp10(table)["enbl_rises"] == 1
+    assert measure.ramp10(table)["rstn_rises"] == 1
+    t, vcc = table["time"], table["vcc"]
+    table["enbl"] = np.where(((t >= 12 * US) & (t < 13 * US)) | (t >= 15 * US), vcc, 0.0)
+    table["rst_n"] = np.where(((t >= 14 * US) & (t < 14.5 * US)) | (t >= 16 * US) & (t < 17 * US)
+                              | (t >= 20 * US), vcc, 0.0)
+    result = measure.ramp10(table)
+    assert result["enbl_rises"] == 2
+    assert result["rstn_rises"] == 3
+
+
+@pytest.mark.parametrize("runt_level, expected", [(0.3, 30.0), (0.05, 5.0), (0.0, 0.0)])
+def test_ramp_runt_before_release(runt_level, expected):
+    table = ramp_table(release_us=18.0)
+    t, vcc = table["time"], table["vcc"]
+    bump = (t >= 13 * US) & (t < 14 * US)
+    table["rst_n"] = np.where(bump, runt_level * vcc, table["rst_n"])
+    assert measure.ramp10(table)["rstn_runt_pct"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_ramp_runt_ignores_vcc_under_the_floor():
+    table = ramp_table(release_us=18.0)
+    t, vcc = table["time"], table["vcc"]
+    # a supply of a few hundred mV lets RST_N follow it: not judged
+    table["rst_n"] = np.where(vcc < 0.9, vcc, table["rst_n"])
+    assert measure.ramp10(table)["rstn_runt_pct"] == 0.0
+
+
+@pytest.mark.parametrize("at_crossing, expected", [(1.194, 0.5), (1.206, 0.5), (1.2, 0.0), (1.188, 1.0)])
+def test_ramp1ms_line_at_2v7_either_sign(at_crossing, expected):
+    table = ramp_table()
+    t = table["time"]
+    cross = 1 + 10 * 2.7 / 3.3
+    table["v12"] = pwl(t, [(0, 0), (7, 0), (8, at_crossing), (cross + 0.5, at_crossing), (cross + 2, 1.2), (51, 1.2)])
+    assert measure.ramp1ms(table)["line_pct"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_ramp1ms_line_at_2v7_corner_uses_end_of_ramp():
+    table = ramp_table(plateau=2.7)
+    t = table["time"]
+    table["v12"] = pwl(t, [(0, 0), (7, 0), (8, 1.176), (11.2, 1.176), (13, 1.2), (51, 1.2)])
+    assert measure.ramp1ms(table)["line_pct"] == pytest.approx(2.0, abs=1e-3)
 
 
 # tempco
@@ -343,11 +417,14 @@ def test_glitch_needs_release_and_time_after():
 
 # sequence
 
-def deck_pwl(name, vdd=3.3, vcore=1.8):
-    """The PWL points of a source in bench/sequence.sp, in us and V."""
-    text = (ROOT / "bench" / "sequence.sp").read_text()
+def deck_pwl(name, vdd=3.3, vcore=1.8, deck="sequence"):
+    """The PWL points of a source in bench/DECK.sp, in us and V (a constant source gives one level)."""
+    text = (ROOT / "bench" / f"{deck}.sp").read_text()
     text = re.sub(r"\n\+", " ", text)
     line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    if "pwl(" not in line:
+        level = float(line.split()[-1].strip("{}").replace("vcore", str(vcore)).replace("vdd", str(vdd)))
+        return [(0.0, level), (1e6, level)]
     words = line.split("pwl(")[1].rstrip(")").split()
     values = []
     for word in words:
@@ -356,11 +433,11 @@ def deck_pwl(name, vdd=3.3, vcore=1.8):
     return list(zip(values[0::2], values[1::2]))
 
 
-def ideal_sequence(vdd=3.3):
+def ideal_sequence(vdd=3.3, deck="sequence", stop_us=3890):
     """Waveforms of a monitor that does everything right."""
-    t = grid(3890, 0.1)
-    vcc_src = pwl(t, deck_pwl("vcc_source", vdd))
-    vdd_src = pwl(t, deck_pwl("vdd_source", vdd))
+    t = grid(stop_us, 0.1)
+    vcc_src = pwl(t, deck_pwl("vcc_source", vdd, deck=deck))
+    vdd_src = pwl(t, deck_pwl("vdd_source", vdd, deck=deck))
     vcc, vdd_pin = vcc_src - 1e-4, vdd_src - 1e-5
     core = vcc >= 2.1
     cmp_vcc, cmp_vdd = vcc >= 2.45, vdd_pin >= 1.5
@@ -477,6 +554,56 @@ def test_sequence_lines_are_not_figures():
     assert failures and not any(FIGURE.match(line) for line in failures)
 
 
+# restart
+
+def ideal_restart(vdd=3.3):
+    return ideal_sequence(vdd, deck="restart", stop_us=325)
+
+
+@pytest.mark.parametrize("vdd", [3.3, 2.7, 3.6])
+def test_restart_ideal_monitor_has_no_error(vdd):
+    figures, failures, checked = measure.sequence_report(ideal_restart(vdd), measure.Restart)
+    assert failures == []
+    assert figures == {"errors": 0}
+    assert checked > 20
+
+
+@pytest.mark.parametrize("ramp_start, late_us, name", [
+    (93, 11, "restart_0v5_10us"), (188, 10.5, "restart_1v0_10us"), (283, 12, "restart_1v5_10us")])
+def test_restart_late_release_is_one_error(ramp_start, late_us, name):
+    table = ideal_restart()
+    level = {93: 0.5, 188: 1.0, 283: 1.5}[ramp_start]
+    cross = ramp_start + 10 * (2.7 - level) / (3.3 - level)
+    spoil(table, "rst_n", ramp_start, cross + late_us, False)
+    figures, failures, _ = measure.sequence_report(table, measure.Restart)
+    assert [line.split(":")[0] for line in failures] == [f"FAIL {name}.release"]
+    assert figures["errors"] == 1
+
+
+def test_restart_flag_high_with_vcc_low_and_enbl_chatter():
+    table = ideal_restart()
+    spoil(table, "vcc_ok", 250, 260, True)
+    spoil(table, "enbl", 310, 312, False)
+    _, failures, _ = measure.sequence_report(table, measure.Restart)
+    assert [line.split(":")[0] for line in failures] == ["FAIL vcc_low.vcc_ok", "FAIL enbl_low.vdd_ok",
+                                                         "FAIL enbl_low.rst_n"]
+
+
+def test_restart_refuses_the_sequence_schedule():
+    with pytest.raises(measure.InputError, match="schedule"):
+        measure.restart(ideal_sequence())
+
+
+def test_cli_restart_prints_failures_then_count(tmp_path):
+    table = ideal_restart()
+    spoil(table, "rst_n", 250, 252, True)
+    write_table(tmp_path, "restart", table)
+    result = run_cli("restart", "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"errors": 2.0}
+    assert "FAIL vcc_low.rst_n" in result.stdout
+
+
 # reading and command line
 
 @pytest.mark.parametrize("case, bench", [
@@ -496,7 +623,8 @@ def test_figure_not_found_is_left_out(tmp_path):
     write_table(tmp_path, "ramp10", table)
     result = run_cli("ramp10", "--dir", str(tmp_path))
     assert result.returncode == 0
-    assert list(figures(result.stdout)) == ["v12", "settle_us", "enbl_err_pct", "v12_peak"]
+    assert list(figures(result.stdout)) == ["v12", "settle_us", "enbl_err_pct", "v12_peak", "overshoot_pct",
+                                            "enbl_rises", "rstn_rises"]
     assert "no release_us" in result.stderr
 
 
@@ -526,7 +654,8 @@ def test_cli_prints_figures_from_signoff_dir(tmp_path):
                                      env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert environment_run.returncode == 0, environment_run.stderr
     printed = figures(environment_run.stdout)
-    assert list(printed) == ["v12", "settle_us", "release_us", "enbl_err_pct", "v12_peak"]
+    assert list(printed) == ["v12", "settle_us", "release_us", "enbl_err_pct", "v12_peak", "overshoot_pct",
+                             "enbl_rises", "rstn_rises", "rstn_runt_pct"]
     assert printed["release_us"] == pytest.approx(14 - (1 + 10 * 2.7 / 3.3), abs=0.01)
 
 
