@@ -22,6 +22,7 @@ LOGIC_FLOOR_V = 1.0
 SETTLE_BAND = 0.02
 # A runt of RST_N is judged against VCC, only where VCC is at the logic floor or above.
 RUNT_FLOOR_V = LOGIC_FLOOR_V
+RUNT_LOW = 0.02
 RELEASE_DEADLINE_S = 10e-6
 TAP_TOLERANCE = 0.06
 TAP_NOMINALS = (("v12", 1.2), ("v10", 1.0), ("v08", 0.8), ("v06", 0.6), ("v05", 0.5), ("v04", 0.4))
@@ -306,10 +307,13 @@ def ramp(table, with_final=True, line_check=False):
         time = release_time(t, rst_n, vcc, float(t[0]), float(t[-1]))
         if time is None:
             raise NotFound("RST_N is not released at the end of the run")
+        # the release edge starts where RST_N was last low; a runt rises and falls before it
         judged = (t < time) & (vcc >= RUNT_FLOOR_V)
-        if not judged.any():
+        low = judged & (rst_n <= RUNT_LOW * vcc)
+        if not low.any():
             return 0.0
-        return max(0.0, float(np.max(rst_n[judged] / vcc[judged])) * 100)
+        before = judged & (t <= t[np.nonzero(low)[0][-1]])
+        return max(0.0, float(np.max(rst_n[before] / vcc[before])) * 100)
 
     def line():
         if final <= 0:

@@ -238,6 +238,14 @@ def test_ramp_runt_before_release(runt_level, expected):
     assert measure.ramp10(table)["rstn_runt_pct"] == pytest.approx(expected, abs=1e-3)
 
 
+def test_ramp_runt_leaves_out_the_release_edge():
+    table = ramp_table(release_us=18.0)
+    t, vcc = table["time"], table["vcc"]
+    # a slow release edge from 17 to 19 us is no runt
+    table["rst_n"] = vcc * np.clip((t - 17 * US) / (2 * US), 0, 1)
+    assert measure.ramp10(table)["rstn_runt_pct"] <= measure.RUNT_LOW * 100
+
+
 def test_ramp_runt_ignores_vcc_under_the_floor():
     table = ramp_table(release_us=18.0)
     t, vcc = table["time"], table["vcc"]
