@@ -16,6 +16,8 @@ powerup:
 layout:
 	$(PYTHON) layout/bg_pnp.py
 	$(PYTHON) layout/bg_res.py
+	$(PYTHON) layout/bg_ota.py
+	$(PYTHON) layout/bg_start.py
 
 sizing:
 	$(PYTHON) sizing/sweep.py

@@ -21,8 +21,8 @@ rcore CORE VDD 10
 * core, with the amplifier output split from OUT12
 xpnp LV1 E2 0 bg_pnp
 xres OUT12 LV1 LV3 LV2 E2 0 bg_res
-xota LV2 LV1 AMP TAIL VBP VBN VBT HOLD LOOP_OK XHOLD VCC 0 bg_ota
-xstart VBP VBN TAIL LV2 LV3 LOOP_OK HOLD XHOLD VCC 0 bg_start
+xota LV2 LV1 AMP TAIL VBP VBN VBT HOLD LOOP_OK XHOLD ENDB VCC 0 bg_ota
+xstart VBP VBN TAIL LV2 LV3 ENDB HOLD XHOLD VCC 0 bg_start
 
 * break: series voltage and shunt current injection (Middlebrook)
 vinject OUT12 AMP dc 0 ac 1

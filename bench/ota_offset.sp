@@ -17,8 +17,8 @@ rsupply SUPPLY VCC 10
 * mismatch moves OUT12 but not that difference, beyond the loop's finite gain.
 xpnp LV1 E2 0 bg_pnp
 xres OUT12 LV1 LV3 LV2 E2 0 bg_res
-xota LV2 LV1 OUT12 TAIL VBP VBN VBT HOLD LOOP_OK XHOLD VCC 0 bg_ota
-xstart VBP VBN TAIL LV2 LV3 LOOP_OK HOLD XHOLD VCC 0 bg_start
+xota LV2 LV1 OUT12 TAIL VBP VBN VBT HOLD LOOP_OK XHOLD ENDB VCC 0 bg_ota
+xstart VBP VBN TAIL LV2 LV3 ENDB HOLD XHOLD VCC 0 bg_start
 xstring OUT12 V12 V10 V08 V06 V05 V04 0 tap_string
 
 .nodeset v(OUT12)=1.23 v(LV1)=0.68 v(LV2)=0.68 v(LV3)=0.76 v(VBP)={vdd-1.2} v(VBN)=0.78 v(VBT)={vdd-1.0} v(LOOP_OK)={vdd} v(HOLD)=0 v(TAIL)=1.65

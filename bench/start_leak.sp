@@ -15,8 +15,8 @@ rsupply SUPPLY VCC 10
 * core as in bg_core, the assist pins reached through current probes
 xpnp LV1 E2 0 bg_pnp
 xres OUT12 LV1 LV3 LV2 E2 0 bg_res
-xota LV2 LV1 OUT12 TAIL VBP VBN VBT HOLD LOOP_OK XHOLD VCC 0 bg_ota
-xstart VBP VBN TAIL ASSIST_LV2 ASSIST_LV3 LOOP_OK HOLD XHOLD VCC 0 bg_start
+xota LV2 LV1 OUT12 TAIL VBP VBN VBT HOLD LOOP_OK XHOLD ENDB VCC 0 bg_ota
+xstart VBP VBN TAIL ASSIST_LV2 ASSIST_LV3 ENDB HOLD XHOLD VCC 0 bg_start
 vprobe_lv2 LV2 ASSIST_LV2 0
 vprobe_lv3 LV3 ASSIST_LV3 0
 

@@ -125,6 +125,41 @@ Tap falls with VCC in one ff_hot sample
    current grows with its drain voltage and the first stage's gain at ff_hot is too low to hold
    the input. Open.
 
+Revised start-up, development runs on ramp10
+   The runs below used a development ramp10 deck with the core's nodes and device currents saved,
+   at tt unless named. Peaks are OUT12's overshoot over its final value.
+
+   - Tail kick removed and the VBP kick cut to two weak devices in series: the bias came up 1.5 us
+     after VCC topped out, and with no current in the tail the pair stayed off until TAIL had
+     charged the wells of the pair (about 3 pF, 2 us at the running tail current). X floated up
+     with OUT12 through Cc, so LOOP_OK rose with no loop; when the pair finally conducted, the tap
+     fell 10% after ENBL. Cause: a tail with no kick charges TAIL slowly and LOOP_OK reads a
+     floating X. Fix: a tail pre-charge that stops once the pair conducts, and LOOP_OK qualified
+     by the hold below.
+   - X held by a follower above a replica of the second stage, its source on XS: the replica and a
+     full-size LOOP_OK copy took the limiter's current, XS rose to 1 V and the second stage could
+     not sink; peak 11%. Fix: the replica gets its own limiter, and both limiters are bypassed
+     while the hold is on.
+   - Kick moved from VBP to VBN: VBP carries about 4 pF of mirror gates and the degenerated
+     K = 8 devices pull only 0.3 uA from it, so VBP lagged VCC by 0.5 V for 4 us and the hold's
+     sense never fired; the tap collapsed to 0.03 V (17% peak afterwards). Fix: the kick stays on
+     VBP (one W 0.42 / L 20 device), ended by the bias sense at half the running current.
+   - Hold released by a wide XD sense (W/L 80 times the mirror's): it tripped with XD at 0.82 V
+     against 1.07 V running, the mirror sank too little and X jumped, a 10.6% dip. A mirror-sized
+     sense against half a bias unit trips at 0.92 V (5.3% peak); against two units, later, but the
+     ENBL comparator's boost ending on LOOP_OK then pulled LV2 down 70 mV through its input gates
+     (8% peak). Kept: the half-unit sense.
+   - XD tied to the replica too: the XD sense saw its running level at once and released the hold
+     immediately (18% peak). Not kept.
+   - The tail pre-charge ended by a small fifth device of the pair read through an inverter: the
+     fifth device's drain cannot rise above TAIL, the inverter sat half on at ff_hot, the pre-charge
+     stayed on and jammed the pair in triode with OUT12 at 1.10 V for good. Fix: the drain is read
+     by an NMOS against half a bias unit.
+   Result (ramp10 with the signoff measurement, schematic): overshoot 4.3% at tt; ENBL rises once
+   and RST_N once with no runt at tt; enbl_ramp10 6.2% tt, 4.1% ss_cold, 16.4% ff_hot (29.5% in
+   the first cut). At ff_hot the ENBL threshold of 0.81 of the regulated drop lets ENBL rise while
+   the tap recovers from the hold's release (FC5, open).
+
 Comparators, dividers and release
 ---------------------------------
 
@@ -318,3 +353,36 @@ Amplifier diffusions out of latch-up reach
    Cause: the blocks' tap rings alone are too far from the middle rows; the input pair's 25 um
    fingers kept 8 more past 15 um after tap strips were added. Fix: a tap strip joined to the
    ring under every row, and the pair drawn as four fingers of 12.5 um.
+
+Amplifier offset above budget once drawn
+   Symptom: ota_offset_sigma 0.535, 0.527 and 0.634 mV at tt, ss_cold and ff_hot (max 0.5) on the
+   extracted bg_ota, against 0.392 mV at tt on the schematic with the same bench and seeds
+   (``signoff run signoff/bg_ota.toml -j 2``; ``signoff sim signoff/bg_ota.toml ota_alone --schematic``).
+   Cause: the input pair was drawn as four fingers of 12.5 um per device (so that every diffusion
+   stays within 15 um of a tap); the schematic with only that split gives 0.469 mV, so the kit's
+   mismatch does not average over fingers as over area. Fix: each pair device drawn as one 50 um
+   finger, as simulated, with an n-tap column on either side of every device (no diffusion more
+   than 5 um from a tap); the mirror devices were one finger each already, and the degeneration
+   resistors' four series strips carry the same body mismatch as one. Sigma from the runs' logs
+   0.392, 0.392 (29 samples) and 0.427 mV at tt, ss_cold and ff_hot, the tt value equal to the
+   schematic's (``signoff run signoff/bg_ota.toml -j 2``); signoff gives no figure, as the row
+   fails on the next two notes.
+
+Amplifier not regulating in one ss_cold sample
+   Symptom: ss_cold sample 3 of ota_alone printed no offset: LOOP_OK low, X at 0.91 V and XS at
+   3.6 mV, so the second stage is nearly off while OUT12 still regulates (``signoff run
+   signoff/bg_ota.toml -j 2`` on the extracted bg_ota; 2 of 120 samples with ``signoff sim
+   signoff/bg_ota.toml ota_alone --corner ss_cold --samples 120``, 0 of 120 on the schematic).
+   Cause: mismatch of the PTAT bias generator. Its RS drop is 56.2 mV in that sample against
+   64.7 mV mean (sigma about 6% at ss_cold), so the 44 load units give 13% less while the core
+   still takes its own PTAT share, and the second stage starves; at 11% low it still regulates. The
+   draws follow the netlist's device order, so the schematic's seeds missed it; the nominal
+   operating points of schematic and layout agree within 2 mV at X. Fix: open, in the schematic
+   (less mismatch in the bias generator or more current share for the second stage at ss_cold).
+
+Kit resistor model overflow voids two runs
+   Symptom: 'Error: ... out of range for ^ in line b.xota.x110.x0.brbody' in tt sample 12 and
+   ss_cold sample 19, both of which still printed an offset; signoff voids any run with an ngspice
+   error (``signoff run signoff/bg_ota.toml -j 2``). The schematic shows the same in bg_res at
+   ss_cold sample 79. Cause: the res_xhigh_po body's voltage term overflows during the operating
+   point's first iterations. Fix: open.

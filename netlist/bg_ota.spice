@@ -1,6 +1,6 @@
 * Bandgap loop amplifier and bias
 
-.subckt bg_ota INN INP OUT TAIL VBP VBN VBT HOLD LOOP_OK XHOLD VCC VSS
+.subckt bg_ota INN INP OUT TAIL VBP VBN VBT HOLD LOOP_OK XHOLD ENDB VCC VSS
 
 * PTAT bias generator, weak-inversion beta multiplier
 xpbias_a VBP VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; unit: pfet tt L8 G8 1.28e-7 A/um -> 0.25 uA
@@ -156,6 +156,20 @@ xnpcs_1 PCBN PCS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd
 xppcs_2 PCB PCBN VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnpcs_2 PCB PCBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* boost end, latched: set by LOOP_OK, cleared only while HOLD or XHOLD is high
+* a boost that followed LOOP_OK made a limit cycle with it after restarts at ss_cold: the boost moved X
+* across LOOP_OK's thresholds every 2 us
+xpeb_a EBM1 HOLD VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpeb_b EBM2 XHOLD EBM1 VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpeb_c ENDB EBQB EBM2 VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xneb_a ENDB HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xneb_b ENDB XHOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xneb_c ENDB EBQB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpebq_a EBM3 LOOP_OK VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpebq_b EBQB ENDB EBM3 VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnebq_a EBQB LOOP_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnebq_b EBQB ENDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * LOOP_OK = not (NOK or HOLD or XHOLD)
 xpnor_a NORM NOK VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long gates: NOK moves slowly
 xpnor_b NORM2 HOLD NORM VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -171,31 +185,5 @@ xpinv_2 LOOP_OK OKN OKS VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.
 xninv_2 LOOP_OK OKN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpok_src_a OKS VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; unit: 0.5 uA in all, rises in about 0.4 us into 70 fF
 xpok_src_b OKS VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads (remove when drawn)
-cwire_vbp VBP VSS 20f
-cwire_vbn VBN VSS 10f
-cwire_vbt VBT VSS 10f
-cwire_tail TAIL VSS 20f
-cwire_xd XD VSS 10f
-cwire_sd SD VSS 5f
-cwire_so SO VSS 5f
-cwire_x X VSS 15f
-cwire_xs XS VSS 5f
-cwire_out OUT VSS 20f
-cwire_nok NOK VSS 5f
-cwire_nokp NOKP VSS 2f
-cwire_loop_ok LOOP_OK VSS 10f
-cwire_oks OKS VSS 2f
-cwire_xhold XHOLD VSS 5f
-cwire_xhold_n XHOLD_N VSS 5f
-cwire_xr XR VSS 5f
-cwire_xsr XSR VSS 2f
-cwire_hss HSS VSS 2f
-cwire_pc PC VSS 2f
-cwire_pcs PCS VSS 5f
-cwire_psn PSN VSS 5f
-cwire_pcbn PCBN VSS 2f
-cwire_pcb PCB VSS 2f
 
 .ends bg_ota

@@ -13,6 +13,11 @@ xr6 n3 VCCS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=279
 xr7 VCCS n1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=279
 xr8 n1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=279
 
+* speed-up capacitor across the upper six units
+* the comparator gates and the strips load VCCS with about 1 pF against 0.62 MOhm, so VCCS lagged a fast
+* VCC drop by about 0.5 us; the cap makes the divider's ratio hold at high frequency as well
+xcs VCC VCCS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+
 * end dummies
 xrd1 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=279
 xrd2 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=279
