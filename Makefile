@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/needle_guard.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all powerup layout sizing test pytest signoff corners clean
+.PHONY: all powerup layout sizing test pytest signoff crossings clean
 
 all: powerup
 
@@ -25,8 +25,16 @@ sizing:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/: the whole monitor, then each drawn cell
 signoff:
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIG) $(filter-out $(CONFIG),$(wildcard signoff/*.toml)); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+# Corner crossings, outside CI; writes doc/crossings.rst from the run's table
+crossings: layout
+	signoff run crossings/crossings.toml -j $(JOBS) || true
+	$(PYTHON) doc/crossings_table.py build/signoff/crossings doc/crossings.rst
 
 test: layout sizing pytest signoff
 

@@ -559,6 +559,7 @@ class Sequence:
         self.t = self.signals["time"]
         self.failures = []
         self.checked = 0
+        self.releases = {}
 
     def supply_of(self, name):
         return self.signals["vdd"] if name == "rstn_1v8" else self.signals["vcc"]
@@ -607,6 +608,7 @@ class Sequence:
         t, vcc, source = self.t, self.signals["vcc"], self.signals["vcc_src"]
         cross = vcc_event(t, vcc, source, ramp_start * US, ramp_stop * US)
         release = release_time(t, self.signals["rst_n"], vcc, ramp_start * US, hold_stop * US)
+        self.releases[name] = None if release is None else max(0.0, release - cross) / US
         self.checked += 1
         if release is None:
             self.fail(f"{name}.release", f"RST_N not high at {hold_stop} us")
@@ -693,7 +695,15 @@ class Restart(Sequence):
         self.taps("end.taps", 325)
         figures = Figures()
         figures.add("errors", lambda: len(self.failures))
+        figures.add("release_worst_us", self.worst_release)
         return figures
+
+    def worst_release(self):
+        """Latest release after VCC crossed 2.7 V over the power-up and the restarts, in us."""
+        missing = [name for name, value in self.releases.items() if value is None]
+        if missing:
+            raise NotFound("RST_N not released after " + ", ".join(missing))
+        return max(self.releases.values())
 
 
 def sequence(table):
@@ -724,7 +734,7 @@ DECIMALS = {
     "settle_us": 3, "release_us": 3, "delay_us": 3, "enbl_err_pct": 4, "box_pct": 4,
     "out12_box_pct": 4, "drift_ppm": 3, "icc_ua": 4, "vccok_hyst_mv": 3, "vddok_hyst_mv": 3,
     "dv_mv": 3, "errors": 0, "overshoot_pct": 3, "enbl_rises": 0, "rstn_rises": 0,
-    "rstn_runt_pct": 2, "line_pct": 4,
+    "rstn_runt_pct": 2, "line_pct": 4, "release_worst_us": 3,
 }
 
 

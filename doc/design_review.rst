@@ -98,3 +98,103 @@ covers it. Rows named here are those of ``signoff/needle_guard.toml`` and its lo
        the restart from 1.0 V on the 10 us ramp releases 12.9 us after VCC crosses 2.7 V, since the
        bias line already conducts there and the kick does not fire (open, doc/failures.rst).
      - function_tt, function, function_mismatch (restarts from 0.5, 1.0 and 1.5 V on both ramps)
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was reviewed from its netlists, the power-up waveforms of ramp10 at the three corners,
+its pending list and its CI run times (FC rows); the revised plan for start-up, drawn core, model,
+reset logic and CI time was reviewed by hand from its figures (DR13 to DR18). Rows named here are
+those of ``signoff/needle_guard.toml``; results are those of the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - The tail kick drives the OTA tail to about 7 times its running current, XD and X rise to
+       TAIL, the second stage shuts off and OUT12 rides to the load's ceiling: the tap rings between
+       1.07 and 1.55 V, ENBL rises twice and RST_N shows a runt at ff_hot.
+     - Serious
+     - Tail kick removed; the VBP kick is one weak device ended by the bias sense at half the
+       running current; a tail pre-charge runs only until a small fifth device of the pair conducts;
+       X is held on a diode replica of the second stage at its running share until the mirror is
+       charged, so OUT12 cannot ride up; LOOP_OK counts only after that hold; the tail boost ends on
+       a latched, qualified LOOP_OK (bg_ota, bg_start, bg_core). Overshoot is still above 5% at
+       ss_cold and under mismatch (open, signoff/pending).
+     - startup_overshoot, startup_overshoot_mismatch, enbl_once, enbl_once_mismatch, rstn_once,
+       rstn_once_mismatch, rstn_runt, rstn_runt_mismatch
+   * - FC2
+     - In one ff_hot sample the tap fell 44 mV as VCC rose from 1.8 to 3.6 V.
+     - Serious
+     - The own row holds the tap at VCC = 2.7 V within 0.5% of its final value on the 1 ms ramp.
+     - line_2v7, line_2v7_mismatch, startup
+   * - FC3
+     - Mismatch samples ended in non-physical states (nodes at hundreds of volts, taps above VCC).
+     - Serious
+     - Traced at ss_cold: the first node out of range was the inner node of a self-cascoded ENBL
+       mirror unit (3.4 V with VCC at 2.6 V), now plain units (enbl_cmp); the false solution itself
+       starts in one large time step in which the nulling resistor's node XZ goes to -1347 V, where
+       res_xhigh_po's voltage coefficient makes its body resistance negative. The long whole-monitor
+       decks run with ``trtol=1``, which keeps the steps small at the start-up's edges
+       (doc/failures.rst).
+     - restart_mismatch and the mismatch rows of ramp1ms giving a value in every sample
+   * - FC4
+     - The 30 sequence samples took a third of CI's simulation time.
+     - Serious
+     - A restart bench of 0.33 ms holds the power-up and the three 10 us restarts with the
+       sequence's checks; its own row restart_mismatch runs 30 samples at every corner, and the
+       3.9 ms sequence runs at the three corners only.
+     - restart_mismatch; CI time in the README
+   * - FC5
+     - The ENBL threshold is 0.88, 0.84 and 0.81 of the regulated drop at ss_cold, tt and ff_hot,
+       since the ratioed mirror's slope n VT ln 4 falls with n.
+     - Minor
+     - Not fixed: a threshold that tracks the drop over temperature needs a reference to the
+       bipolar dV_BE, which the comparator does not have (open, signoff/pending).
+     - enbl_ramp1ms_mismatch, enbl_overdrive
+   * - FC6
+     - At ss_cold the restart from 1.0 V released 12.9 us after VCC crossed 2.7 V.
+     - Serious
+     - Bias sense fires under about half the running current (three sense copies against the
+       pull-up); the VCC divider got a speed-up capacitor so VCC_OK falls within 1 us of a fast
+       drop; restarts from 1.0 and 1.5 V at ss_cold under mismatch still release late in some
+       samples (open, signoff/pending).
+     - function, restart_mismatch
+   * - DR13
+     - An upper bound on the ENBL drop is crossed by an allowed 5% overshoot.
+     - Serious
+     - No upper bound on the drop; the overshoot row bounds the tap instead.
+     - enbl_ramp10_mismatch, startup_overshoot_mismatch
+   * - DR14
+     - A hold on X sets LOOP_OK by construction.
+     - Serious
+     - LOOP_OK is forced low while the X hold is on (a third input of its NOR); the hold ends when
+       the mirror sense sees XD near its running level; the tail boost ends on LOOP_OK after that,
+       latched until the bias or the hold returns.
+     - enbl_ramp1ms, enbl_ramp1ms_mismatch, startup
+   * - DR15
+     - ENBL_Q's delay against the loaded V06.
+     - Serious
+     - Delay unchanged (about 2 us); V06's load unchanged by the revision.
+     - function_tt, function
+   * - DR16
+     - The reset logic has no reset of its own and reads a frame gap as a fault.
+     - Serious
+     - Not built yet (reset logic pending).
+     - logic_bench (pending)
+   * - DR17
+     - PNP cells at their own 6.7 um pitch break difftap.3.
+     - Minor
+     - Pitch 6.72 um, with the p+ implant drawn across the gaps (layout/bg_pnp.py).
+     - drc of bg_pnp
+   * - DR18
+     - The overshoot bound was stated both as 5% and as 1.26 V.
+     - Minor
+     - The row is relative to each sample's own final value.
+     - startup_overshoot, startup_overshoot_mismatch

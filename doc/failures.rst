@@ -160,6 +160,37 @@ Revised start-up, development runs on ramp10
    the first cut). At ff_hot the ENBL threshold of 0.81 of the regulated drop lets ENBL rise while
    the tap recovers from the hold's release (FC5, open).
 
+False solution after a start-up at ss_cold
+   Symptom: the vccok bench at ss_cold gave no figure (full signoff run of commit ff749ac): VCC sat at
+   2.73 V against a 2.70 V source and the flags never rose; mismatch samples of restart and ramp1ms
+   at ss_cold ended with V12 at 73, 157 and -1039 V. Cause, from a development copy of each deck
+   writing every node: the first node out of -0.5 V to VCC + 0.5 V was the inner node MD of the
+   self-cascoded mirror units of enbl_cmp (3.4 V with VCC at 2.6 V, both devices off while XD rose);
+   with that mended, the false solution itself starts in one time step of 0.29 us at the tail
+   pre-charge's edge, in which XZ, the node between the nulling resistor xrz and Cc, goes to
+   -1347 V: above about 390 V across a strip the voltage coefficient of res_xhigh_po's model makes
+   its body resistance negative, and ngspice stays on that branch. Fix: plain 4/20 units in
+   enbl_cmp, and ``.option trtol=1`` in the long whole-monitor decks (restart, ramp1ms, sequence,
+   vccok), which keeps the steps short at the start-up's edges; the same ss_cold samples then
+   give physical waveforms in every node. The option costs about twice the simulation time of
+   those decks. Still seen with it: NORM and NORM2, the inner nodes of LOOP_OK's three-input NOR,
+   fall to -1 to -2 V when VCC drops at 0.7 V/us (p+ nodes between off PMOS, pulled by their gates);
+   they recover when VCC returns and decide nothing, and are not mended.
+
+Boost and LOOP_OK in a limit cycle after a restart
+   Symptom: after the restart from 1.5 V at ss_cold, sample 3, LOOP_OK and ENBL toggled every 2 us
+   for more than 15 us (development restart deck, every node saved). Cause: the tail boost
+   followed LOOP_OK, and switching it moved X across LOOP_OK's thresholds. Fix: the boost end is a
+   latch set by LOOP_OK and cleared only while HOLD or XHOLD is high (bg_ota, ENDB). Tried and not
+   kept: a 0.3 pF filter on LOOP_OK, which delayed ENBL and the release by 1 to 10 us.
+
+VCC_OK late on a fast VCC drop at ss_cold
+   Symptom: RST_N, VCC_OK and VDD_OK still high 1.1 us after VCC fell under 2.4 V at 0.73 V/us
+   (restart, ss_cold, 28 of 30 samples). Cause: VCCS lagged VCC/4 by about 0.5 us, the divider's
+   0.62 MOhm against about 1 pF of comparator gates and strips; doubling the comparator's tail
+   changed nothing. Fix: a 13 x 13 um MIM speed-up capacitor across the divider's upper units
+   (div_vcc); the flags now fall 0.5 us after the crossing.
+
 Comparators, dividers and release
 ---------------------------------
 

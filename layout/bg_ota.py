@@ -65,7 +65,7 @@ BLOCKS = {
         ["pbias_a", "pbias_b", "pps", "ppcs_1", "pok_src_a", "pok_src_b", "pok_stay", "pok_enter",
          "pok_switch"],
         ["phs_sw"] + [f"phs_{i:02d}" for i in range(1, 12)],
-        [f"ppc_{i}" for i in range(1, 9)] + ["ppc_sw"],
+        [f"ppc_{i}" for i in range(1, 17)] + ["ppc_sw"],
         [("ptail_diode", 2), ("ptail_1", 2), ("ptail_2", 2), ("ptail_3", 2), ("ptail_4", 2),
          "pps_1", "pps_2", "ppcs_2", "pnor_a", "pnor_b", "pnor_c", "pinv_1", "pinv_2"],
         ["peb_a", "peb_b", "peb_c", "pebq_a", "pebq_b"],

@@ -55,7 +55,7 @@ PMOS_ROW = [
 NMOS_ROW = [
     ("nkick", 0.42, [("VSS", "rail"), (20, "K"), ("VBP", "pin")]),
     ("nsense_diode", 2.0, [("VSS", "rail"), (2, "SN"), ("SN", "pin")]),
-    ("nsense", 6.0, [("VSS", "rail"), (2, "SN"), ("K", "pin")]),
+    ("nsense", 12.0, [("VSS", "rail"), (2, "SN"), ("K", "pin")]),
     ("nhold_1", 2.0, [("VSS", "rail"), (1, "K"), ("KB", "pin")]),
     ("nhold_2", 0.42, [("VSS", "rail"), (1, "KB"), ("HOLD", "pin")]),
     ("nassist", 0.42, [("VSS", "rail"), (1, "LOOP_OK"), ("ASSIST", "pin")]),
@@ -64,7 +64,7 @@ NMOS_ROW = [
 ]
 PSENSE_L = 20
 PSENSE_W = 0.42
-PSENSE_N = 8
+PSENSE_N = 4
 
 
 def cut_row(cell, layer, x0, x1, yc, size, space, margin):
@@ -202,9 +202,9 @@ def ring(cell, x0, y0, x1, y1, kind, met1_sides=("b", "t", "l", "r")):
 
 
 def psense_chain(row, x0):
-    """Eight series PMOS, one strip each, under one gate sheet; serpentine links.
+    """Four series PMOS, one strip each, under one gate sheet; serpentine links.
 
-    Strip 1 (nearest the channel) starts at K, strip 8 ends at VCC, on the left.
+    Strip 1 (nearest the channel) starts at K, the last strip ends at VCC, on the left.
     """
     c = row.cell
     w = PSENSE_W

@@ -3,17 +3,13 @@
 .subckt bg_start VBP VBN TAIL LV2 LV3 LOOP_OK HOLD XHOLD VCC VSS
 
 * bias sense: K stays high while the bias current is missing
-xpsense_1 K VSS KP1 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-up, always on, L = 160 in all: 0.19 uA at 3.3 V
+xpsense_1 K VSS KP1 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-up, always on, L = 80 in all: 0.38 uA at 3.3 V, so K and the kick rise before VCC reaches 2.7 V at ss_cold
 xpsense_2 KP1 VSS KP2 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpsense_3 KP2 VSS KP3 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsense_4 KP3 VSS KP4 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsense_5 KP4 VSS KP5 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsense_6 KP5 VSS KP6 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsense_7 KP6 VSS KP7 VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsense_8 KP7 VSS VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsense_4 KP3 VSS VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpsense_src SN VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half unit, 0.125 uA: follows VBP at once
 xnsense_diode SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; small node, no bias-generator load
-xnsense K SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; three copies: 0.375 uA against the pull-up, K fires under half the running bias
+xnsense K SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; six copies: 0.75 uA against the pull-up, K fires under half the running bias
 
 * kick, pulls the bias PMOS gates down while K is high
 * VBP carries about 4 pF of mirror gates; the sense ends the kick at half the running bias, before any

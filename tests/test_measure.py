@@ -572,7 +572,8 @@ def ideal_restart(vdd=3.3):
 def test_restart_ideal_monitor_has_no_error(vdd):
     figures, failures, checked = measure.sequence_report(ideal_restart(vdd), measure.Restart)
     assert failures == []
-    assert figures == {"errors": 0}
+    assert figures["errors"] == 0
+    assert set(figures) == {"errors", "release_worst_us"}
     assert checked > 20
 
 
@@ -586,6 +587,25 @@ def test_restart_late_release_is_one_error(ramp_start, late_us, name):
     figures, failures, _ = measure.sequence_report(table, measure.Restart)
     assert [line.split(":")[0] for line in failures] == [f"FAIL {name}.release"]
     assert figures["errors"] == 1
+    assert figures["release_worst_us"] == pytest.approx(late_us, abs=0.15)
+
+
+def test_restart_worst_release_picks_the_latest_either_order():
+    for first, second in ((3.0, 7.0), (7.0, 3.0)):
+        table = ideal_restart()
+        for start, level, late in ((93, 0.5, first), (188, 1.0, second)):
+            cross = start + 10 * (2.7 - level) / (3.3 - level)
+            spoil(table, "rst_n", start, cross + late, False)
+        figures, _, _ = measure.sequence_report(table, measure.Restart)
+        assert figures["release_worst_us"] == pytest.approx(7.0, abs=0.15)
+
+
+def test_restart_without_a_release_has_no_worst():
+    table = ideal_restart()
+    spoil(table, "rst_n", 93, 140, False)
+    figures, _, _ = measure.sequence_report(table, measure.Restart)
+    assert "release_worst_us" not in figures
+    assert "restart_0v5_10us" in figures.missing["release_worst_us"]
 
 
 def test_restart_flag_high_with_vcc_low_and_enbl_chatter():
@@ -608,7 +628,9 @@ def test_cli_restart_prints_failures_then_count(tmp_path):
     write_table(tmp_path, "restart", table)
     result = run_cli("restart", "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"errors": 2.0}
+    printed = figures(result.stdout)
+    assert printed["errors"] == 2.0
+    assert printed["release_worst_us"] >= 0
     assert "FAIL vcc_low.rst_n" in result.stdout
 
 
