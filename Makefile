@@ -8,8 +8,9 @@ JOBS ?= $(shell nproc)
 all: powerup
 
 # Whole monitor at typical, with its power-up plot
+# A missed row is printed and does not stop the plot; a run that wrote no waveform does.
 powerup:
-	signoff sim $(CONFIG) ramp10 --corner tt --samples 0 --out build/powerup
+	signoff sim $(CONFIG) ramp10 --corner tt --samples 0 --out build/powerup || echo "powerup: some rows missed at tt, see above"
 	$(PYTHON) doc/plot_powerup.py build/powerup build/powerup.png
 
 # Drawn leaf cells, written to build/gds/

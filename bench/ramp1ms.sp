@@ -38,10 +38,6 @@ cl_vdd_ok vdd_ok 0 20f
 cl_rst_n rst_n 0 20f
 cl_rstn_1v8 rstn_1v8 0 20f
 
-* a tight truncation-error control keeps ngspice's Newton steps out of res_xhigh_po's negative-resistance
-* branch (hundreds of volts across a strip) at the start-up's fast edges (false solutions at ss_cold)
-.option trtol=1
-
 .control
 set wr_singlescale
 set wr_vecnames

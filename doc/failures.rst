@@ -170,10 +170,11 @@ False solution after a start-up at ss_cold
    pre-charge's edge, in which XZ, the node between the nulling resistor xrz and Cc, goes to
    -1347 V: above about 390 V across a strip the voltage coefficient of res_xhigh_po's model makes
    its body resistance negative, and ngspice stays on that branch. Fix: plain 4/20 units in
-   enbl_cmp, and ``.option trtol=1`` in the long whole-monitor decks (restart, ramp1ms, sequence,
-   vccok), which keeps the steps short at the start-up's edges; the same ss_cold samples then
-   give physical waveforms in every node. The option costs about twice the simulation time of
-   those decks. Still seen with it: NORM and NORM2, the inner nodes of LOOP_OK's three-input NOR,
+   enbl_cmp, and ``.option trtol=1`` in the restart, sequence and vccok decks, which keeps the steps
+   short at the start-up's edges; the same ss_cold samples then give physical waveforms in every
+   node. The option costs two to three times the simulation time of those decks. ramp1ms, rerun
+   without it on the mended enbl_cmp (60 samples at ss_cold and ff_hot), gave a value in every
+   sample, so it runs without the option. Still seen with it: NORM and NORM2, the inner nodes of LOOP_OK's three-input NOR,
    fall to -1 to -2 V when VCC drops at 0.7 V/us (p+ nodes between off PMOS, pulled by their gates);
    they recover when VCC returns and decide nothing, and are not mended.
 
@@ -190,6 +191,34 @@ VCC_OK late on a fast VCC drop at ss_cold
    0.62 MOhm against about 1 pF of comparator gates and strips; doubling the comparator's tail
    changed nothing. Fix: a 13 x 13 um MIM speed-up capacitor across the divider's upper units
    (div_vcc); the flags now fall 0.5 us after the crossing.
+
+Start-up slower on the drawn amplifier
+   Symptom: with bg_ota drawn and extracted (3.3 pF of wiring), ramp10 at ss_cold settled 10.9 us and
+   released 10.7 us after VCC crossed 2.7 V, against 8.0 and 7.9 us on the schematic (full signoff
+   run of commit ba0d3c8, and a development ramp10 deck with every node saved). Cause: the kick fired only as VCC topped out (the bias sense's pull-up, eight 0.42/20 PMOS in series, lifts
+   K slowly at -40 C), TAIL then charged the pair's wells in 3 us and XD the mirror's gates in
+   2.5 us. Fix: four pull-up devices in series against six sense copies (the same fire level, half
+   the running bias), and sixteen pre-charge units on TAIL: release 8.0 us at ss_cold, 6.2 us at tt.
+   Tried and not kept: a W/L-preserving enlargement of the bias generator's NMOS diode (to cut the
+   bias mismatch that starved one ss_cold sample) slowed the release at ss_cold to 20 us; two
+   units of pre-charge into XD during the hold raised the overshoot to 13.9% at tt; a slow fall of
+   XHOLD raised it to 12.5% at ff_hot.
+
+Overshoot above 5% after the hold lets go of X
+   Symptom: V12 overshoots 8.1% (tt), 11.6% (ss_cold) and 10.3% (ff_hot) on ramp10 with the drawn
+   core (signoff sim, ramp10, each corner). Cause, from the development deck: while X is held, the
+   mirror is charged only to about 60 mV under its running level when the sense releases the hold;
+   the mirror then sinks too little, X rises, OUT12 dips 5 to 8%, and the loop's slow large-signal
+   recovery (1.2 uA of tail, about 7 pF on LV2 with the ENBL comparator's gates) overshoots by the
+   same amount. Open; three attempts are recorded above and under Revised start-up.
+
+Time steps of the whole-monitor decks
+   Each long deck was run at tt with its largest time step and with half of it (development copies,
+   one run each, drawn core): restart (0.5 us against 0.25 us) moved its latest release from 6.092 to
+   6.134 us (0.7%); ramp1ms (0.5 us against 0.25 us) moved the ENBL error from 3.744 to 3.741% and
+   the line figure from 0.0247 to 0.0246%, the overshoot not at all. ramp10 (50 ns against 25 ns)
+   moved the ENBL error from 3.843 to 4.060% (5.6%) and the overshoot from 8.07 to 8.28% (2.6%),
+   so its step does not meet the 1% rule; it stays at 50 ns for CI time and is listed as open.
 
 Comparators, dividers and release
 ---------------------------------

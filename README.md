@@ -8,15 +8,25 @@ switches VCC off between frames. The core is a ratio-set bandgap whose loop ampl
 start-up assist: while VCC rises, the assist boosts the amplifier's tail current and pulls the
 core's LV2 and LV3 nodes down, so that the amplifier sees a real input difference, and then it
 switches fully off. Every block is a transistor-level SPICE subcircuit on the kit's g5v0d10v5 MOS,
-pnp_05v5, res_xhigh_po and cap_mim_m3_1 devices.
+pnp_05v5, res_xhigh_po and cap_mim_m3_1 devices. The core's four leaves (bg_pnp, bg_res, bg_ota,
+bg_start) are drawn in gdstk, pass signoff's DRC and LVS, and every row of the monitor is
+simulated on their extracted netlists.
+
+The start-up runs in this order. A kick on the bias line, ended by a bias sense at half the running
+current, brings up VBP without overdriving its mirrors. While the amplifier's input pair is still
+off, its tail is pre-charged and X is held on a diode replica of the second stage at its running
+share, so OUT12 cannot ride to the load's ceiling; LV2 and LV3 are pulled down during that hold.
+When the mirror has charged to near its running level, the hold lets go, LOOP_OK may rise, and the
+tail boost ends on it, latched until the bias or the hold returns.
 
 ## Block diagram
 
 ```
  VCC ──┬──────────────────────────────────────────────────────────────────────────────┐
        │  bg_core                                                                       │
-       │   bg_start: level-sensitive kick + assist (tail boost, LV2/LV3 pull-down)      │
-       │   bg_ota:   PMOS-input two-stage Miller OTA, PTAT bias VBP, LOOP_OK            │
+       │   bg_start: bias kick and sense, tail boost, LV2/LV3 pull-downs                │
+       │   bg_ota:   PMOS-input two-stage Miller OTA, PTAT bias VBP, tail pre-charge,     │
+       │             X hold on a replica of the second stage, LOOP_OK, boost-end latch  │
        │   bg_res, bg_pnp: OUT12─R1─LV1─BT1 (2 units)   OUT12─R21─LV3─R22─LV2─R3─BT2 (4)  │
        │  tap_string: OUT12─Rtop─V12─V10─V08─V06─V05─V04─VSS                             │
        │  enbl_cmp: V(LV3)-V(LV2) above a PTAT threshold, AND LOOP_OK ──────────> ENBL    │
@@ -42,57 +52,33 @@ under about 0.9 V, clamps supplied from VDD hold ENBL, ENBL_Q and the three VCC-
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` (that is, `make test` and its `signoff run
-signoff/needle_guard.toml -j 8`) on a clean clone of commit 736d7ff, 2026-12-25, copied from that
-run's `build/signoff/needle_guard/spec/table.md`. All rows were simulated on the schematic
-netlists, with estimated wire loads in each leaf; no layout is drawn or extracted yet. Corners are
-tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high resistors and capacitors) and ff_hot (ff, 3.6 V,
-125 C, low); mismatch rows run 30 samples with fixed seeds at the corners they name. "pending" means the row
-is on `signoff/pending`, with its reason; the run's verdict is SIGNOFF OPEN, which is not a
-sign-off.
+The extracted figures come from the CI run named below (`.ci/run`, that is `make test`, on a clean
+clone, RESULT_COMMIT), copied from its `build/signoff/needle_guard/spec/table.md`. In that run the
+four drawn leaves are simulated from their extractions (capacitance only, `signoff extract`);
+tap_string, the dividers, the comparators and release, and the levels above (bg_core,
+needle_guard) stay schematic with their estimated wire loads, which is why signoff words each
+status "on the schematic". The schematic column is a separate run of the same netlists with
+`signoff sim ... --schematic --samples 0` (nominal corners only, no mismatch), from which the
+drawn leaves' wiring is absent. Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high
+resistors and capacitors) and ff_hot (ff, 3.6 V, 125 C, low); mismatch rows run 30 fixed-seed
+samples at each corner they name. "pending" means that the row is on `signoff/pending` with its
+reason; the run's verdict is SIGNOFF OPEN, which is not a sign-off.
 
-| row | limit | worst | unit | where | status | netlist |
-|---|---|---|---|---|---|---|
-| tap | at least 1.128, at most 1.272 | 1.197 | V | ff_hot | met | schematic |
-| tap_mismatch | at least 1.128, at most 1.272 | 1.1462 | V | ff_hot sample 17 | met | schematic |
-| tempco_box | at most 1.2 | 0.3225 | % | tt | met | schematic |
-| drift | at most 40 | 19.548 | ppm/C | tt | met (stretch) | schematic |
-| iq | at most 30 | 17.444 | uA | tt | met | schematic |
-| ramp10_settle | at most 10 | 6.413 | us | ff_hot | met | schematic |
-| ramp10_release | at most 10 | 5.5 | us | ss_cold | met | schematic |
-| ramp1ms_settle | at most 10 | 0 | us | tt | met | schematic |
-| ramp1ms_release | at most 10 | 0 | us | tt | met | schematic |
-| enbl_ramp10 | at most 10 | 29.517 | % | ff_hot | pending | schematic |
-| enbl_ramp10_mismatch | at most 10 | 34.839 | % | ff_hot sample 1 | pending | schematic |
-| enbl_ramp1ms | at most 10 | 1.5895 | % | ff_hot | met | schematic |
-| enbl_ramp1ms_mismatch | at most 10 | 21.279 | % | ss_cold sample 17 | pending | schematic |
-| startup | at most 10 | 147.08 | us | ff_hot sample 17 | pending | schematic |
-| vddok_fall | at least 1.38, at most 1.62 | 1.4751 | V | ss_cold | met | schematic |
-| vddok_fall_mismatch | at least 1.38, at most 1.62 | 1.4151 | V | ff_hot sample 17 | met | schematic |
-| vddok_delay | at most 2 | 1.065 | us | ss_cold | met | schematic |
-| glitch | at most 30 | 57.756 | mV | tt | missed, stretch goal | schematic |
-| function_tt | at most 0 | 0 |  | tt | met | schematic |
-| function | at most 0 | 4 |  | ss_cold | pending | schematic |
-| loop_pm | at least 45 | 60.757 | deg | tt | met | schematic |
-| loop_gm | at least 10 | 13.156 | dB | tt | met | schematic |
-| model_tap | at most 5 | - | mV | - | pending, not built | - |
-| logic_bench | at most 0 | - |  | - | pending, not built | - |
-| flow_setup | at least 0 | - | ns | - | pending, not built | - |
-| flow_hold | at least 0 | - | ns | - | pending, not built | - |
-| flow_drc | at most 0 | - |  | - | pending, not built | - |
-| ota_offset_sigma | at most 0.5 | 0.41118 | mV | tt, sigma of 30 samples | met | schematic |
-| enbl_overdrive | at least 3 | 9.7731 | mV | ss_cold sample 3 | met | schematic |
-| assist_leakage | at most 5 | 0.053835 | nA | ff_hot | met | schematic |
-| function_mismatch | at most 0 | 59 |  | tt sample 29; sample 19 gave no value (false solution) | pending | schematic |
-| vccok_fall | at least 2.208, at most 2.592 | 2.3869 | V | ss_cold | met | schematic |
-| vccok_hysteresis | at least 25, at most 75 | 41.547 | mV | ss_cold | met | schematic |
-| vddok_hysteresis | at least 15, at most 45 | 32.972 | mV | ff_hot | met | schematic |
+RESULTS_TABLE
+
+The drawn cells, each with its own configuration in `signoff/` (kind analog, the three corners,
+one row on the block alone), in the same CI run:
+
+CELLS_TABLE
 
 ![Power-up on a 10 us VCC ramp at tt](doc/plots/powerup_tt.png)
 
-The power-up plot is the output of `make` (ramp10 at tt) at commit 3aedcda: the tap overshoots to
-about 1.5 V after the loop closes and ENBL rises twice before RST_N is released; both are open
-items of the start-up (doc/failures.rst).
+The power-up plot is the output of `make` (ramp10 at tt, drawn core) at commit RESULT_COMMIT:
+ENBL and RST_N each rise once, and the tap overshoots 8% after the hold lets go of X, which is
+still open (doc/failures.rst). The corner crossings are in `doc/crossings.rst`, the design
+review's table in `doc/design_review.rst`, and the layouts in `doc/plots/`.
+
+![bg_pnp](doc/plots/bg_pnp.png) ![bg_start](doc/plots/bg_start.png)
 
 ## Commands
 
@@ -106,10 +92,12 @@ make          # the whole monitor at typical on a 10 us VCC ramp; writes build/p
 make test     # the CI: sizing tables, pytest, then signoff run on signoff/needle_guard.toml
 ```
 
-`.ci/run` installs what the tests need (pinned pytest and matplotlib, make and rsync) and then runs
-`make test`. On this machine (8 cores) that CI run took 2403 s, about 40 minutes (the run of
-the table above); the CI run of 3aedcda, before the row function_mismatch and its 30 sequence
-samples, took 1778 s.
+`.ci/run` installs what the tests need (pinned pytest, matplotlib and gdstk, make and rsync) and
+then runs `make test`: the layouts, the sizing tables, pytest, and `signoff run` on every
+configuration in `signoff/` (the whole monitor, then each drawn cell). CI_TIME_TEXT
+
+`make crossings` runs each block's shortest bench at the corner crossings (outside CI) and writes
+`doc/crossings.rst`; `make layout` writes `build/gds/CELL.gds` for the four drawn cells.
 
 ## Layout of the project
 
@@ -118,9 +106,11 @@ samples, took 1778 s.
 | `netlist/` | one subcircuit a file; bg_core and needle_guard are the levels above the leaf cells |
 | `bench/` | ngspice decks, one per bench of the configuration, and `measure.py`, which prints their figures |
 | `sizing/` | gm/ID and V_BE sweeps of the kit's devices, written to `build/sizing/` |
-| `signoff/` | the locked limits, the configuration `needle_guard.toml` and the open items in `pending` |
-| `tests/` | pytest for `bench/measure.py`; planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures met so far and the power-up plot |
+| `layout/` | one gdstk script a drawn cell and `primitives.py`, the shared drawing primitives |
+| `signoff/` | the locked limits, the configuration `needle_guard.toml`, one configuration a drawn cell, and the open items in `pending` |
+| `crossings/` | the corner-crossing configuration, kept out of `signoff/` since CI runs every configuration there |
+| `tests/` | pytest for `bench/measure.py`; planted faults in `tests/faults/` (a circuit fault and a layout fault) |
+| `doc/` | the design review table, the design failures, the corner crossings, the power-up plot and the layout plots |
 
 `netlist/bg_res.spice` and `netlist/tap_string.spice` are typed out by `netlist/gen_arrays.py`;
 the others are maintained by hand. Device sizes cite the rows of the sizing tables (for
