@@ -53,7 +53,7 @@ under about 0.9 V, clamps supplied from VDD hold ENBL, ENBL_Q and the three VCC-
 ## Results
 
 The extracted figures come from the CI run named below (`.ci/run`, that is `make test`, on a clean
-clone, RESULT_COMMIT), copied from its `build/signoff/needle_guard/spec/table.md`. In that run the
+clone of commit 71e3dfd, 2026-12-25, with an empty HOME), copied from its `build/signoff/needle_guard/spec/table.md`. In that run the
 four drawn leaves are simulated from their extractions (capacitance only, `signoff extract`);
 tap_string, the dividers, the comparators and release, and the levels above (bg_core,
 needle_guard) stay schematic with their estimated wire loads, which is why signoff words each
@@ -64,16 +64,69 @@ resistors and capacitors) and ff_hot (ff, 3.6 V, 125 C, low); mismatch rows run 
 samples at each corner they name. "pending" means that the row is on `signoff/pending` with its
 reason; the run's verdict is SIGNOFF OPEN, which is not a sign-off.
 
-RESULTS_TABLE
+| row | limit | schematic, nominal corners | extracted leaves: worst | where | status |
+|---|---|---|---|---|---|
+| tap | at least 1.128, at most 1.272 | 1.1975 V (ff_hot) | 1.1974 V | ff_hot | met on the schematic |
+| tap_mismatch | at least 1.128, at most 1.272 | not run | 1.1315 V | ff_hot sample 25 | met on the schematic |
+| tempco_box | at most 1.2 | 0.3265 % (tt) | 0.323 % | tt | met on the schematic |
+| drift | at most 40 | 19.789 ppm/C (tt) | 19.578 ppm/C | tt | met on the schematic (stretch) |
+| iq | at most 30 | 17.991 uA (tt) | 17.988 uA | tt | met on the schematic |
+| ramp10_settle | at most 10 | 4.455 us (tt) | 8.175 us | ss_cold | met on the schematic |
+| ramp10_release | at most 10 | 5.421 us (ss_cold) | 7.968 us | ss_cold | met on the schematic |
+| ramp1ms_settle | at most 10 | 0 us (tt) | 0 us | tt | met on the schematic |
+| ramp1ms_release | at most 10 | 0 us (tt) | 0 us | tt | met on the schematic |
+| enbl_ramp10 | at most 10 | 18.299 % (ff_hot) | 10.334 % | ff_hot | missed on the schematic, pending |
+| enbl_ramp10_mismatch | at most 10 | not run | 12.71 % | ff_hot sample 14 | missed on the schematic, pending |
+| enbl_ramp1ms | at most 10 | 1.9382 % (tt) | 4.423 % | ss_cold | met on the schematic |
+| enbl_ramp1ms_mismatch | at most 10 | not run |  % |  | not measured, pending |
+| startup | at most 10 | not run | 193.87 us | ff_hot sample 25 | missed on the schematic, pending |
+| vddok_fall | at least 1.38, at most 1.62 | 1.4751 V (ss_cold) | 1.4751 V | ss_cold | met on the schematic |
+| vddok_fall_mismatch | at least 1.38, at most 1.62 | not run | 1.3971 V | ff_hot sample 25 | met on the schematic |
+| vddok_delay | at most 2 | 1.065 us (ss_cold) | 1.065 us | ss_cold | met on the schematic |
+| glitch | at most 30 | 58.39 mV (ff_hot) | 82.33 mV | ff_hot | missed on the schematic (stretch) |
+| function_tt | at most 0 | 0  (tt) | 0  | tt | met on the schematic |
+| function | at most 0 | 3  (ff_hot) | 1  | ss_cold | missed on the schematic, pending |
+| loop_pm | at least 45 | 58.213 deg (tt) | 58.371 deg | tt | met on the schematic |
+| loop_gm | at least 10 | 14.722 dB (tt) | 13.493 dB | tt | met on the schematic |
+| model_tap | at most 5 | not run |  mV |  | not measured, pending |
+| logic_bench | at most 0 | not run |   |  | not measured, pending |
+| flow_setup | at least 0 | not run |  ns |  | not measured, pending |
+| flow_hold | at least 0 | not run |  ns |  | not measured, pending |
+| flow_drc | at most 0 | not run |   |  | not measured, pending |
+| ota_offset_sigma | at most 0.5 | not run |  mV |  | not measured, pending |
+| enbl_overdrive | at least 3 | not run | 9.8573 mV | ss_cold sample 30 | met on the schematic |
+| assist_leakage | at most 5 | 0.050777 nA (ff_hot) | 0.059638 nA | ff_hot | met on the schematic |
+| restart_mismatch | at most 0 | not run | 19  | ss_cold sample 12 | missed on the schematic, pending |
+| startup_overshoot | at most 5 | 13.873 % (ss_cold) | 11.583 % | ss_cold | missed on the schematic, pending |
+| startup_overshoot_mismatch | at most 5 | not run | 16.885 % | ss_cold sample 30 | missed on the schematic, pending |
+| enbl_once | at least 1, at most 1 | 1  (tt) | 1  | tt | met on the schematic |
+| enbl_once_mismatch | at least 1, at most 1 | not run | 1  | tt sample 1 | met on the schematic |
+| rstn_once | at least 1, at most 1 | 1  (tt) | 1  | tt | met on the schematic |
+| rstn_once_mismatch | at least 1, at most 1 | not run | 1  | tt sample 1 | met on the schematic |
+| rstn_runt | at most 10 | 1.57 % (tt) | 0.41 % | tt | met on the schematic |
+| rstn_runt_mismatch | at most 10 | not run | 1.97 % | tt sample 23 | met on the schematic |
+| line_2v7 | at most 0.5 | 0.0391 % (ff_hot) | 0.043 % | ff_hot | met on the schematic |
+| line_2v7_mismatch | at most 0.5 | not run | 5.0223 % | ff_hot sample 25 | missed on the schematic, pending |
+| vccok_fall | at least 2.208, at most 2.592 | 2.3889 V (ss_cold) | 2.3889 V | ss_cold | met on the schematic |
+| vccok_hysteresis | at least 25, at most 75 | 37.986 mV (ss_cold) | 38.104 mV | ss_cold | met on the schematic |
+| vddok_hysteresis | at least 15, at most 45 | 33.202 mV (ff_hot) | 33.289 mV | ff_hot | met on the schematic |
 
 The drawn cells, each with its own configuration in `signoff/` (kind analog, the three corners,
 one row on the block alone), in the same CI run:
 
-CELLS_TABLE
+| cell | row on the cell alone | limit | figure at ss_cold, tt, ff_hot | area | wiring | verdict |
+|---|---|---|---|---|---|---|
+| bg_pnp | dV_BE of E1 (2 units) against E2 (4 units) at 3:1 emitter currents, error against (kT/q) ln 6 | 1.1 to 1.7% | 1.228, 1.303, 1.500% | 1103 um2 | 25 fF | PASS |
+| bg_res | R2/R1 = (R21 + R22)/R1, 30 samples at each corner | 2.991 to 3.009 | 2.9972 to 3.0042 | 42983 um2 | 360 fF | PASS |
+| bg_ota | input offset sigma, 30 samples at each corner, core loop closed with HOLD low | at most 0.5 mV | no value: 2 of 90 runs give none (pending) | 61691 um2 | 3853 fF | FAIL, listed |
+| bg_start | leakage of the switched-off assist into LV2 and LV3 | at most 5 nA | 0.0015, 0.0016, 0.0376 nA | 2175 um2 | 126 fF | PASS |
+
+The bg_res configuration also holds the layout fault `tests/faults/bg_res_link_on_neighbour.patch`
+(a series link landing on the neighbouring strip's head), which its LVS catches.
 
 ![Power-up on a 10 us VCC ramp at tt](doc/plots/powerup_tt.png)
 
-The power-up plot is the output of `make` (ramp10 at tt, drawn core) at commit RESULT_COMMIT:
+The power-up plot is the output of `make` (ramp10 at tt, drawn core) at commit 71e3dfd:
 ENBL and RST_N each rise once, and the tap overshoots 8% after the hold lets go of X, which is
 still open (doc/failures.rst). The corner crossings are in `doc/crossings.rst`, the design
 review's table in `doc/design_review.rst`, and the layouts in `doc/plots/`.
@@ -94,7 +147,12 @@ make test     # the CI: sizing tables, pytest, then signoff run on signoff/needl
 
 `.ci/run` installs what the tests need (pinned pytest, matplotlib and gdstk, make and rsync) and
 then runs `make test`: the layouts, the sizing tables, pytest, and `signoff run` on every
-configuration in `signoff/` (the whole monitor, then each drawn cell). CI_TIME_TEXT
+configuration in `signoff/` (the whole monitor, then each drawn cell). On this machine (8 cores) that run
+took 1427 s in all, 23.8 minutes, of which `make test` took 1425 s; its processes used 10,592 CPU
+seconds (`time .ci/run`: 176.5 minutes user, 2.1 system), nearly all of it ngspice, so a 2-core
+machine needs about 90 minutes. The largest shares are the restart bench (90 runs with
+`trtol=1`, about 40%), ramp1ms (93 runs, about 15%) and ramp10, vddok_ramp and enbl_od (90 to 93
+runs each, about 10% each); the 3.9 ms sequence runs at the three corners only.
 
 `make crossings` runs each block's shortest bench at the corner crossings (outside CI) and writes
 `doc/crossings.rst`; `make layout` writes `build/gds/CELL.gds` for the four drawn cells.
