@@ -181,8 +181,10 @@ those of ``signoff/needle_guard.toml``; results are those of the CI run named in
    * - DR15
      - ENBL_Q's delay against the loaded V06.
      - Serious
-     - Delay unchanged (about 2 us); V06's load unchanged by the revision.
-     - function_tt, function
+     - Not done: ENBL_Q's delay is still about 2 us and was not measured against three loaded
+       time constants of V06 (3.0 to 3.6 us by the review's figures); the sequence's VCC off-on
+       with VDD at 1.45 V passes at the three corners, and the item is open in signoff/pending.
+     - function_tt, function (VCC off-on with VDD at 1.45 V)
    * - DR16
      - The reset logic has no reset of its own and reads a frame gap as a fault.
      - Serious
