@@ -484,7 +484,4 @@ def res_block(lay, x0, y_top):
 
 
 if __name__ == "__main__":
-    out = ROOT / "build/gds/bg_ota.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    build().write_gds(str(out))
-    print(f"wrote {out.relative_to(ROOT)}", flush=True)
+    p.write_library(build(), "bg_ota")

@@ -104,7 +104,4 @@ def build():
 
 
 if __name__ == "__main__":
-    out = ROOT / "build/gds/bg_pnp.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    build().write_gds(str(out))
-    print(f"wrote {out.relative_to(ROOT)}", flush=True)
+    p.write_library(build(), "bg_pnp")

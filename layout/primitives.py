@@ -1,4 +1,6 @@
 """Drawing primitives for sky130A."""
+from pathlib import Path
+
 import gdstk
 
 # sky130A GDS layers (layer, datatype)
@@ -161,3 +163,12 @@ def tap_ring(cell, x0, y0, x1, y1, width=0.41):
     for sx0, sy0, sx1, sy1 in sides:
         rect(cell, PSDM, sx0 - 0.13, sy0 - 0.13, sx1 + 0.13, sy1 + 0.13)
     return x0 + w, y0 + w, x1 - w, y1 - w
+
+
+def write_library(lib, name):
+    """Write a built cell to build/gds/NAME.gds under the project's root."""
+    root = Path(__file__).resolve().parent.parent
+    out = root / "build" / "gds" / f"{name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out))
+    print(f"wrote {out.relative_to(root)}", flush=True)
