@@ -150,7 +150,9 @@ then runs `make test`: the layouts, the sizing tables, pytest, and `signoff run`
 configuration in `signoff/` (the whole monitor, then each drawn cell). On this machine (8 cores) that run
 took 1427 s in all, 23.8 minutes, of which `make test` took 1425 s; its processes used 10,592 CPU
 seconds (`time .ci/run`: 176.5 minutes user, 2.1 system), nearly all of it ngspice, so a 2-core
-machine needs about 90 minutes. The largest shares are the restart bench (90 runs with
+machine needs about 90 minutes. The same CI on commit 7c077e6, whose changes since 71e3dfd are
+the documents, the pending list and the layout scripts' write step, ended SIGNOFF OPEN in 1315 s
+with the same figures. The largest shares are the restart bench (90 runs with
 `trtol=1`, about 40%), ramp1ms (93 runs, about 15%) and ramp10, vddok_ramp and enbl_od (90 to 93
 runs each, about 10% each); the 3.9 ms sequence runs at the three corners only.
 
