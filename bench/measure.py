@@ -281,32 +281,36 @@ def ramp(table, with_final=True, line_check=False):
             raise NotFound("V12 ends outside its band")
         return max(0.0, entry - crossing()) * 1e6
 
-    def release():
-        time = release_time(t, rst_n, vcc, float(t[0]), float(t[-1]))
-        if time is None:
+    released = release_time(t, rst_n, vcc, float(t[0]), float(t[-1]))
+
+    def release_at():
+        if released is None:
             raise NotFound("RST_N is not released at the end of the run")
-        return max(0.0, time - crossing()) * 1e6
+        return released
+
+    def release():
+        return max(0.0, release_at() - crossing()) * 1e6
+
+    def from_final_pct(value):
+        """Signed difference of a tap value from V12's final value, in % of that value."""
+        if final <= 0:
+            raise NotFound("V12 final is not positive")
+        return (value - final) / final * 100
 
     def enbl_error():
         rises, _ = logic_edges(t, enbl, vcc)
         if not rises:
             raise NotFound("ENBL never rises")
-        if final <= 0:
-            raise NotFound("V12 final is not positive")
-        return abs(value_at(t, v12, rises[0]) - final) / final * 100
+        return abs(from_final_pct(value_at(t, v12, rises[0])))
 
     def overshoot():
-        if final <= 0:
-            raise NotFound("V12 final is not positive")
-        return max(0.0, (float(np.max(v12)) - final) / final * 100)
+        return max(0.0, from_final_pct(float(np.max(v12))))
 
     def rises_of(signal):
         return lambda: len(logic_edges(t, signal, vcc)[0])
 
     def runt():
-        time = release_time(t, rst_n, vcc, float(t[0]), float(t[-1]))
-        if time is None:
-            raise NotFound("RST_N is not released at the end of the run")
+        time = release_at()
         # the release edge starts where RST_N was last low; a runt rises and falls before it
         judged = (t < time) & (vcc >= RUNT_FLOOR_V)
         low = judged & (rst_n <= RUNT_LOW * vcc)
@@ -316,9 +320,7 @@ def ramp(table, with_final=True, line_check=False):
         return max(0.0, float(np.max(rst_n[before] / vcc[before])) * 100)
 
     def line():
-        if final <= 0:
-            raise NotFound("V12 final is not positive")
-        return abs(value_at(t, v12, crossing()) - final) / final * 100
+        return abs(from_final_pct(value_at(t, v12, crossing())))
 
     figures = Figures()
     if with_final:
@@ -645,11 +647,15 @@ class Sequence:
         judged = self.held(self.signals["enbl"] <= 0.5 * vcc)
         self.low_while("enbl_low", ("vdd_ok", "rst_n"), judged, "ENBL low")
 
-    def run(self):
+    def ramps(self):
+        """The schedule, each ramp's release and the taps after the power-up."""
         self.check_schedule()
         for restart in self.restarts:
             self.restart(*restart)
         self.taps("power_up.taps", 40)
+
+    def run(self):
+        self.ramps()
         self.all_high("vcc_dip.recovered", 125, 130)
 
         # VDD dip to 1.3 V from 40 to 60 us
@@ -686,10 +692,7 @@ class Restart(Sequence):
     schedule = RESTART_LEVELS
 
     def run(self):
-        self.check_schedule()
-        for restart in self.restarts:
-            self.restart(*restart)
-        self.taps("power_up.taps", 40)
+        self.ramps()
         self.vcc_low()
         self.reference_invalid()
         self.taps("end.taps", 325)
