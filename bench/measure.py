@@ -534,6 +534,29 @@ SEQUENCE_LEVELS = (
 )
 LOGIC_VCC = ("rst_n", "enbl", "vcc_ok", "vdd_ok")
 
+# The reset logic por_seq, co-simulated in the sequence deck on VDD: its inputs from the bench
+# and its outputs. Cause-flag checks, (name, start us, stop us, the flags that are high): a
+# flag is set only by an unplanned loss (the VDD dip and the VDD at 1.45 V with VCC_OK high;
+# the VCC dip and the fast switch-off with VCC_EN high) and cleared by the FLAG_CLR pulses
+# at 69, 122, 286 and 346 us; the planned frame gaps and restarts set nothing.
+POR_SEQ_INPUTS = ("vdd_por", "vcc_en", "flag_clr")
+POR_SEQ_OUTPUTS = ("core_rst_n", "wdog", "flag_vcc", "flag_vdd", "flag_ref")
+CAUSE_FLAGS = ("flag_vcc", "flag_vdd", "flag_ref")
+SEQUENCE_FLAG_CHECKS = (
+    ("vdd_dip.flags", 63, 68, ("flag_vdd",)),
+    ("vdd_dip.cleared", 72, 74, ()),
+    ("vcc_dip.flags", 112, 121, ("flag_vcc",)),
+    ("vcc_dip.cleared", 125, 127, ()),
+    ("frame_gap.flags", 190, 199, ()),
+    ("vdd_low.flags", 270, 285, ("flag_vdd",)),
+    ("vdd_low.cleared", 289, 289.9, ()),
+    ("fast_off.flags", 330, 345, ("flag_vcc",)),
+    ("fast_off.cleared", 350, 352, ()),
+    ("restarts.flags", 352, 3890, ()),
+)
+# From here on the power-on pulse has ended at every corner and por_seq's outputs are judged.
+POR_SEQ_JUDGED_US = 30
+
 
 # Times in us of the restart deck's stimulus (bench/restart.sp), as above.
 RESTART_RESTARTS = (
@@ -553,10 +576,11 @@ class Sequence:
 
     restarts = SEQUENCE_RESTARTS
     schedule = SEQUENCE_LEVELS
+    logic = POR_SEQ_INPUTS + POR_SEQ_OUTPUTS
 
     def __init__(self, table):
         names = ("time", "vcc_src", "vcc", "vdd_src", "vdd", "enbl", "vcc_ok", "vdd_ok",
-                 "rst_n", "rstn_1v8") + tuple(name for name, _ in TAP_NOMINALS)
+                 "rst_n", "rstn_1v8") + tuple(name for name, _ in TAP_NOMINALS) + self.logic
         self.signals = dict(zip(names, columns(table, *names)))
         self.t = self.signals["time"]
         self.failures = []
@@ -564,7 +588,8 @@ class Sequence:
         self.releases = {}
 
     def supply_of(self, name):
-        return self.signals["vdd"] if name == "rstn_1v8" else self.signals["vcc"]
+        on_vdd = name == "rstn_1v8" or name in self.logic
+        return self.signals["vdd"] if on_vdd else self.signals["vcc"]
 
     def fail(self, check, text):
         self.failures.append(f"FAIL {check}: {text}")
@@ -592,7 +617,8 @@ class Sequence:
                 self.fail(f"{check}.{name}", f"{state} at {when:.2f} us")
 
     def all_high(self, check, start, stop):
-        self.levels(check, LOGIC_VCC + ("rstn_1v8",), start, stop, high=True)
+        released = ("core_rst_n",) if "core_rst_n" in self.logic else ()
+        self.levels(check, LOGIC_VCC + ("rstn_1v8",) + released, start, stop, high=True)
 
     def taps(self, check, time):
         values = {name: value_at(self.t, self.signals[name], time * US) for name, _ in TAP_NOMINALS}
@@ -618,9 +644,9 @@ class Sequence:
             self.fail(f"{name}.release", f"released {(release - cross) / US:.2f} us after VCC crossed 2.7 V")
         self.all_high(f"{name}.released", hold_stop - 5, hold_stop)
 
-    def held(self, condition):
-        """Samples where the condition has held for the grace time, with VCC high enough to judge."""
-        t, vcc = self.t, self.signals["vcc"]
+    def held(self, condition, supply="vcc"):
+        """Samples where the condition has held for the grace time, with the supply high enough to judge."""
+        t, vcc = self.t, self.signals[supply]
         since = np.full(len(t), np.inf)
         for i in range(len(t)):
             if condition[i]:
@@ -680,9 +706,32 @@ class Sequence:
         self.vcc_low()
         self.reference_invalid()
         self.taps("end.taps", 3890)
+        self.reset_logic()
         figures = Figures()
         figures.add("errors", lambda: len(self.failures))
         return figures
+
+    def reset_logic(self):
+        """por_seq: its power-on pulse, its reset against RSTN_1V8, no watchdog, and the cause flags."""
+        t, vdd = self.t, self.signals["vdd"]
+        self.checked += 1
+        rises, _ = logic_edges(t, self.signals["vdd_por"], vdd)
+        if not rises or rises[0] > 2 * US:
+            self.fail("vdd_por.pulse", "VDD_POR not high within 2 us of VDD")
+        judged_from = POR_SEQ_JUDGED_US
+        stop = t[-1] / US
+        self.levels("vdd_por.ended", ("vdd_por",), judged_from, stop, high=False)
+        self.levels("watchdog", ("wdog",), judged_from, stop, high=False)
+        # the core is held in reset wherever RSTN_1V8 has been low for the grace time
+        self.checked += 1
+        reset = self.held(self.signals["rstn_1v8"] <= 0.5 * vdd, supply="vdd")
+        wrong = reset & (self.signals["core_rst_n"] > 0.5 * vdd)
+        if wrong.any():
+            when = t[np.nonzero(wrong)[0][0]] / US
+            self.fail("core_reset.held", f"CORE_RST_N high with RSTN_1V8 low at {when:.2f} us")
+        for check, start, end, high in SEQUENCE_FLAG_CHECKS:
+            self.levels(check, high, start, end, high=True)
+            self.levels(check, tuple(flag for flag in CAUSE_FLAGS if flag not in high), start, end, high=False)
 
 
 class Restart(Sequence):
@@ -690,6 +739,7 @@ class Restart(Sequence):
 
     restarts = RESTART_RESTARTS
     schedule = RESTART_LEVELS
+    logic = ()
 
     def run(self):
         self.ramps()

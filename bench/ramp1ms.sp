@@ -14,6 +14,8 @@ needle-guard 1 ms VCC ramp
 .include ../netlist/enbl_cmp.spice
 .include ../netlist/bor_cmp.spice
 .include ../netlist/release.spice
+.include ../netlist/dshift.spice
+.include ../netlist/vdd_por.spice
 
 * supplies through 10 Ohm, 1 nF on each pin
 vcc_source vcc_src 0 pwl(0 0 1u 0 1001u {vdd})
@@ -23,7 +25,8 @@ vdd_source vdd_src 0 {vcore}
 rdd vdd_src vdd 10
 cdd vdd 0 1n
 
-xdut vcc vdd 0 v12 v10 v08 v06 v05 v04 enbl vcc_ok vdd_ok rst_n rstn_1v8 needle_guard
+xdut vcc vdd 0 v12 v10 v08 v06 v05 v04 enbl vcc_ok vdd_ok rst_n rstn_1v8
++ enbl_1v8 vcc_ok_1v8 vdd_ok_1v8 vdd_por needle_guard
 
 * tap and logic loads
 ct12 v12 0 0.5p
@@ -37,6 +40,10 @@ cl_vcc_ok vcc_ok 0 20f
 cl_vdd_ok vdd_ok 0 20f
 cl_rst_n rst_n 0 20f
 cl_rstn_1v8 rstn_1v8 0 20f
+cl_enbl_1v8 enbl_1v8 0 20f
+cl_vcc_ok_1v8 vcc_ok_1v8 0 20f
+cl_vdd_ok_1v8 vdd_ok_1v8 0 20f
+cl_vdd_por vdd_por 0 20f
 
 .control
 set wr_singlescale

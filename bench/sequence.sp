@@ -14,6 +14,8 @@ needle-guard mode sequence
 .include ../netlist/enbl_cmp.spice
 .include ../netlist/bor_cmp.spice
 .include ../netlist/release.spice
+.include ../netlist/dshift.spice
+.include ../netlist/vdd_por.spice
 
 
 * supplies through 10 Ohm, 1 nF on each pin
@@ -47,7 +49,8 @@ vdd_source vdd_src 0 pwl(
 rdd vdd_src vdd 10
 cdd vdd 0 1n
 
-xdut vcc vdd 0 v12 v10 v08 v06 v05 v04 enbl vcc_ok vdd_ok rst_n rstn_1v8 needle_guard
+xdut vcc vdd 0 v12 v10 v08 v06 v05 v04 enbl vcc_ok vdd_ok rst_n rstn_1v8
++ enbl_1v8 vcc_ok_1v8 vdd_ok_1v8 vdd_por needle_guard
 
 * tap and logic loads
 ct12 v12 0 0.5p
@@ -61,21 +64,74 @@ cl_vcc_ok vcc_ok 0 20f
 cl_vdd_ok vdd_ok 0 20f
 cl_rst_n rst_n 0 20f
 cl_rstn_1v8 rstn_1v8 0 20f
+cl_enbl_1v8 enbl_1v8 0 20f
+cl_vcc_ok_1v8 vcc_ok_1v8 0 20f
+cl_vdd_ok_1v8 vdd_ok_1v8 0 20f
+cl_vdd_por vdd_por 0 20f
+
+* reset logic on VDD: por_seq, co-simulated in Icarus behind its one-vector wrapper
+* the core clock, 1 MHz with 5 ns edges, and the sensor's controls come through 50 Ohm into
+* 20 fF, as driven inputs do; logic levels are read at half the core rail's 1.8 V
+* VCC_EN is low over the planned frame gaps (VCC off 130 to 153 us and 205 to 228 us, and the
+* partly discharged restarts); the VCC dip at 75 us and the fast switch-off at 290 us are
+* unplanned losses. FLAG_CLR pulses after each flag check clear the cause flags.
+* times match SEQUENCE_FLAG_CHECKS in bench/measure.py
+vclk_source clk_src 0 pulse(0 {vcore} 0.5u 5n 5n 495n 1u)
+rclk clk_src clk 50
+cclk clk 0 20f
+vcc_en_source vcc_en_src 0 pwl(
++ 0 0 0.5u 0 0.505u {vcore}
++ 128u {vcore} 128.005u 0 153u 0 153.005u {vcore}
++ 203u {vcore} 203.005u 0 228u 0 228.005u {vcore}
++ 348u {vcore} 348.005u 0 403u 0 403.005u {vcore}
++ 443u {vcore} 443.005u 0 498u 0 498.005u {vcore}
++ 538u {vcore} 538.005u 0 593u 0 593.005u {vcore}
++ 633u {vcore} 633.005u 0 688u 0 688.005u {vcore}
++ 1718u {vcore} 1718.005u 0 1773u 0 1773.005u {vcore}
++ 2803u {vcore} 2803.005u 0 2858u 0 2858.005u {vcore})
+rvcc_en vcc_en_src vcc_en 50
+cvcc_en vcc_en 0 20f
+vclr_source clr_src 0 pwl(
++ 0 0 69u 0 69.005u {vcore} 71u {vcore} 71.005u 0
++ 122u 0 122.005u {vcore} 124u {vcore} 124.005u 0
++ 286u 0 286.005u {vcore} 288u {vcore} 288.005u 0
++ 346u 0 346.005u {vcore} 348u {vcore} 348.005u 0)
+rclr clr_src flag_clr 50
+cclr flag_clr 0 20f
+.model to_logic adc_bridge(in_low=0.9 in_high=0.9)
+.model to_level dac_bridge(out_low=0 out_high={vcore} out_undef=0.9 t_rise=5n t_fall=5n)
+.model por_seq_vlog d_cosim simulation="ivlng" sim_args=["por_seq.vvp"]
+alogic_in [flag_clr vcc_en enbl_1v8 vdd_ok_1v8 vcc_ok_1v8 rstn_1v8 vdd_por clk]
++ [d_flag_clr d_vcc_en d_enbl d_vdd_ok d_vcc_ok d_rstn d_por d_clk] to_logic
+apor_seq [d_flag_clr d_vcc_en d_enbl d_vdd_ok d_vcc_ok d_rstn d_por d_clk]
++ [d_flag_ref d_flag_vdd d_flag_vcc d_wdog d_core_rst_n] por_seq_vlog
+alogic_out [d_flag_ref d_flag_vdd d_flag_vcc d_wdog d_core_rst_n]
++ [flag_ref flag_vdd flag_vcc wdog core_rst_n] to_level
+cl_flag_ref flag_ref 0 20f
+cl_flag_vdd flag_vdd 0 20f
+cl_flag_vcc flag_vcc 0 20f
+cl_wdog wdog 0 20f
+cl_core_rst_n core_rst_n 0 20f
 
 * a tight truncation-error control keeps ngspice's Newton steps out of res_xhigh_po's negative-resistance
 * branch (hundreds of volts across a strip) at the start-up's fast edges (false solutions at ss_cold)
 .option trtol=1
 
 .control
+set num_threads=1
+* por_seq and its wrapper, compiled for Icarus into this run's folder
+shell iverilog -g2012 -o por_seq.vvp $ROOT/rtl/por_seq.sv $ROOT/rtl/por_seq_cosim.sv
 set wr_singlescale
 set wr_vecnames
 save v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(v12) v(v10) v(v08) v(v06) v(v05) v(v04)
-+ v(enbl) v(vcc_ok) v(vdd_ok) v(rst_n) v(rstn_1v8)
++ v(enbl) v(vcc_ok) v(vdd_ok) v(rst_n) v(rstn_1v8) v(vdd_por) v(vcc_en) v(flag_clr)
++ v(core_rst_n) v(wdog) v(flag_vcc) v(flag_vdd) v(flag_ref)
 * every node starts discharged, as VCC at 0 V means; an operating point there can
 * converge to a false state through the kit's poly resistor model
 tran 10n 3890u 0 0.5u uic
 wrdata sequence.txt v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(v12) v(v10) v(v08) v(v06) v(v05) v(v04)
-+ v(enbl) v(vcc_ok) v(vdd_ok) v(rst_n) v(rstn_1v8)
++ v(enbl) v(vcc_ok) v(vdd_ok) v(rst_n) v(rstn_1v8) v(vdd_por) v(vcc_en) v(flag_clr)
++ v(core_rst_n) v(wdog) v(flag_vcc) v(flag_vdd) v(flag_ref)
 .endc
 
 .end

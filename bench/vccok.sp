@@ -14,6 +14,8 @@ needle-guard VCC_OK and VDD_OK trips
 .include ../netlist/enbl_cmp.spice
 .include ../netlist/bor_cmp.spice
 .include ../netlist/release.spice
+.include ../netlist/dshift.spice
+.include ../netlist/vdd_por.spice
 
 * supplies through 10 Ohm, 1 nF on each pin
 vcc_source vcc_src 0 pwl(0 0 1u 0 11u {vdd} 300u {vdd} 310u 2.62 530u 2.18 770u 2.66 780u {vdd})
@@ -25,7 +27,8 @@ cdd vdd 0 1n
 * the core rail is up when the run starts (uic below)
 .ic v(vdd)={vcore}
 
-xdut vcc vdd 0 v12 v10 v08 v06 v05 v04 enbl vcc_ok vdd_ok rst_n rstn_1v8 needle_guard
+xdut vcc vdd 0 v12 v10 v08 v06 v05 v04 enbl vcc_ok vdd_ok rst_n rstn_1v8
++ enbl_1v8 vcc_ok_1v8 vdd_ok_1v8 vdd_por needle_guard
 
 * tap and logic loads
 ct12 v12 0 0.5p
@@ -39,6 +42,10 @@ cl_vcc_ok vcc_ok 0 20f
 cl_vdd_ok vdd_ok 0 20f
 cl_rst_n rst_n 0 20f
 cl_rstn_1v8 rstn_1v8 0 20f
+cl_enbl_1v8 enbl_1v8 0 20f
+cl_vcc_ok_1v8 vcc_ok_1v8 0 20f
+cl_vdd_ok_1v8 vdd_ok_1v8 0 20f
+cl_vdd_por vdd_por 0 20f
 
 * a tight truncation-error control keeps ngspice's Newton steps out of res_xhigh_po's negative-resistance
 * branch (hundreds of volts across a strip) at the start-up's fast edges (false solutions at ss_cold)

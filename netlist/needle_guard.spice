@@ -1,6 +1,7 @@
 * needle-guard monitor top level
 
 .subckt needle_guard VCC VDD VSS V12 V10 V08 V06 V05 V04 ENBL VCC_OK VDD_OK RST_N RSTN_1V8
++ ENBL_1V8 VCC_OK_1V8 VDD_OK_1V8 VDD_POR
 
 * reference and taps
 xcore VCC VSS out12 lv1 lv2 lv3 vbp loop_ok bg_core
@@ -15,8 +16,15 @@ xenbl lv3 lv2 loop_ok vbp ENBL VCC VSS enbl_cmp
 xcmp_vcc vccs V06 vbp cmp_vcc VCC VSS bor_cmp
 xcmp_vdd vdds V06 vbp cmp_vdd VCC VSS bor_cmp
 
-* release and level shift
-xrelease ENBL cmp_vcc cmp_vdd vbp VCC_OK VDD_OK RST_N RSTN_1V8 VCC VDD VSS release
+* release
+xrelease ENBL cmp_vcc cmp_vdd vbp VCC_OK VDD_OK RST_N VCC VDD VSS release
+
+* down-shifted copies for the reset logic on VDD, and VDD's own power-on detect
+xds_rst RST_N RSTN_1V8 VDD VSS dshift
+xds_enbl ENBL ENBL_1V8 VDD VSS dshift
+xds_vcc_ok VCC_OK VCC_OK_1V8 VDD VSS dshift
+xds_vdd_ok VDD_OK VDD_OK_1V8 VDD VSS dshift
+xpor VDD_POR VDD VSS vdd_por
 
 * estimated wire loads (remove when drawn)
 * core to string and to the comparator block

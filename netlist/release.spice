@@ -1,6 +1,7 @@
-* Release logic and down-shifter
+* Release logic: ENBL_Q delay, output gating and the VCC-absent clamp
+* (the down-shifters to VDD are dshift cells beside it at the top level)
 
-.subckt release ENBL CMP_VCC CMP_VDD VBP VCC_OK VDD_OK RST_N RSTN_1V8 VCC VDD VSS
+.subckt release ENBL CMP_VCC CMP_VDD VBP VCC_OK VDD_OK RST_N VCC VDD VSS
 
 * ENBL inverse
 xe1p ENB ENBL VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,18 +74,6 @@ xbs2 BS VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 xrs1 RS VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrs2 RS VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* down-shifter on VDD, RST_N reaches it through gates only
-* the stacked nfets and the xl3n feedback put the upper threshold near 1.2 V; the lower one sits near the nfet Vth
-* (0.9 V at -40 C), above the 0.45 to 0.6 V that RST_N keeps after VCC is cut
-* the load, two 0.42/20 pfets with gates on VSS, gives 20 to 100 nA, drawn only while RST_N is high
-xl1p LP VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl2p LA VSS LP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1n LA RST_N LB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2n LB RST_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3n VDD LA LB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl4p RSTN_1V8 LA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl4n RSTN_1V8 LA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * VCC-absent clamp, on VDD
 * after a fast switch-off every VCC output keeps about 0.45 V through its PMOS drain junction, and a gate fed
 * from such a node follows VCC up on the next ramp; CLR is VDD while VCC is under about 0.9 V and grounds
@@ -111,8 +100,6 @@ cw6 ENBL_Q VSS 15f
 cw7 AB VSS 5f
 cw8 BB VSS 5f
 cw9 RB VSS 5f
-cw10 LA VSS 5f
-cw11 LB VSS 5f
 cw12 DU VSS 5f
 cw13 SP VSS 5f
 cw14 SN VSS 5f

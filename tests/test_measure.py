@@ -457,7 +457,35 @@ def ideal_sequence(vdd=3.3, deck="sequence", stop_us=3890):
     table["vdd_ok"] = np.where(cmp_vcc & cmp_vdd, vcc, 0.0)
     table["rst_n"] = np.where(cmp_vcc & cmp_vdd, vcc, 0.0)
     table["rstn_1v8"] = np.where(cmp_vcc & cmp_vdd, vdd_pin, 0.0)
+    if deck == "sequence":
+        table.update(ideal_por_seq(t, vdd_pin, vdd, table["rstn_1v8"] > 0))
     return table
+
+
+def ideal_por_seq(t, vdd_pin, vdd, rstn):
+    """por_seq doing everything right in the sequence deck: a 5 us power-on pulse, the core
+    released 3 us after RSTN_1V8 and reset with it, and each flag set by its unplanned loss
+    until the next FLAG_CLR pulse."""
+    def level(high):
+        return np.where(high, vdd_pin, 0.0)
+
+    since = np.full(len(t), np.inf)
+    for i in range(len(t)):
+        if rstn[i]:
+            since[i] = since[i - 1] if i and rstn[i - 1] else t[i]
+    released = rstn & (t - since >= 3 * US)
+    flag_vcc = ((t >= 84 * US) & (t < 122.5 * US)) | ((t >= 290.5 * US) & (t < 346.5 * US))
+    flag_vdd = ((t >= 45 * US) & (t < 69.5 * US)) | ((t >= 201 * US) & (t < 286.5 * US))
+    return {
+        "vdd_por": level(t < 5 * US),
+        "vcc_en": pwl(t, deck_pwl("vcc_en_source", vdd)),
+        "flag_clr": pwl(t, deck_pwl("vclr_source", vdd)),
+        "core_rst_n": level(released),
+        "wdog": level(np.zeros(len(t), bool)),
+        "flag_vcc": level(flag_vcc),
+        "flag_vdd": level(flag_vdd),
+        "flag_ref": level(np.zeros(len(t), bool)),
+    }
 
 
 @pytest.mark.parametrize("vdd", [3.3, 2.7, 3.6])
@@ -472,7 +500,8 @@ def test_sequence_ideal_monitor_has_no_error(vdd):
 def spoil(table, name, start_us, stop_us, high, value=None):
     t = table["time"]
     inside = (t >= start_us * US) & (t < stop_us * US)
-    supply = table["vdd"] if name == "rstn_1v8" else table["vcc"]
+    on_vdd = name == "rstn_1v8" or name in measure.POR_SEQ_INPUTS + measure.POR_SEQ_OUTPUTS
+    supply = table["vdd"] if on_vdd else table["vcc"]
     if value is None:
         value = supply if high else 0.0
     table[name] = np.where(inside, value, table[name])
@@ -486,6 +515,16 @@ def spoil(table, name, start_us, stop_us, high, value=None):
     ("rstn_1v8", 300, 309, True, "fast_off.low.rstn_1v8"),
     ("v05", 30, 41, None, "power_up.taps.order"),
     ("v12", 3880, 3891, None, "end.taps.v12"),
+    ("core_rst_n", 35, 40, False, "power_up.released.core_rst_n"),
+    ("core_rst_n", 140, 142, True, "core_reset.held"),
+    ("vdd_por", 500, 501, True, "vdd_por.ended.vdd_por"),
+    ("wdog", 1000, 1001, True, "watchdog.wdog"),
+    ("flag_vdd", 64, 65, False, "vdd_dip.flags.flag_vdd"),
+    ("flag_vdd", 112, 113, True, "vcc_dip.flags.flag_vdd"),
+    ("flag_vcc", 190, 191, True, "frame_gap.flags.flag_vcc"),
+    ("flag_vcc", 73, 74, True, "vdd_dip.cleared.flag_vcc"),
+    ("flag_ref", 2000, 2001, True, "restarts.flags.flag_ref"),
+    ("flag_vcc", 340, 341, False, "fast_off.flags.flag_vcc"),
 ])
 def test_sequence_catches_each_wrong_state(name, start, stop, high, check):
     table = ideal_sequence()
@@ -545,6 +584,8 @@ def test_sequence_flags_low_while_enbl_low():
     spoil(table, "vdd_ok", 108, 118, False)
     spoil(table, "rst_n", 108, 118, False)
     spoil(table, "rstn_1v8", 108, 118, False)
+    # with RSTN_1V8 the core's reset follows
+    spoil(table, "core_rst_n", 108, 121, False)
     assert measure.sequence_report(table)[0] == {"errors": 0}
 
 
