@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/needle_guard.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all powerup layout sizing test pytest signoff crossings clean
+.PHONY: all powerup layout sizing test pytest signoff crossings plots clean
 
 all: powerup
 
@@ -23,6 +23,14 @@ layout:
 sizing:
 	$(PYTHON) sizing/sweep.py
 
+# Reset logic: the Icarus benches (build/logic) and the ORFS flow with its timing (build/flow)
+.PHONY: logic flow
+logic:
+	$(PYTHON) bench/logic.py build/logic
+
+flow:
+	$(PYTHON) bench/flow.py build/flow
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -36,6 +44,39 @@ signoff:
 crossings: layout
 	signoff run crossings/crossings.toml -j $(JOBS) || true
 	$(PYTHON) doc/crossings_table.py build/signoff/crossings doc/crossings.rst
+
+# Datasheet plots and table, outside CI: ramp10 at the three corners and tempco at tt, two
+# runs at a time, each in its own folder under build/plots/; then doc/plots/*.png and
+# doc/datasheet_table.rst, whose spread and table read $(VALUES)/values.csv (a full sign-off
+# run). A run whose rows miss still leaves its waveform; a run that left none stops its plot.
+VALUES ?= build/signoff/needle_guard/spec
+VALUES_LABEL ?= signoff run of $(shell date -r $(VALUES)/values.csv '+%F %H:%M' 2>/dev/null)
+PLOTS_LABEL ?= commit $(shell git describe --always --dirty), $(shell date +%F)
+TEMPCO_MODEL ?=
+plots: layout
+	mkdir -p build/plots doc/plots
+	printf '%s\n' ramp10:tt ramp10:ss_cold ramp10:ff_hot tempco:tt | xargs -P 2 -I{} sh -c \
+	  'bench=$${1%%:*}; corner=$${1#*:}; out=build/plots/$${bench}_$$corner; \
+	   signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out $$out > $$out.log 2>&1 \
+	   || echo "plots: signoff sim $$1 exited $$? (a missed row or a failed run), see $$out.log"' _ {}
+	$(PYTHON) doc/plot_corners.py doc/plots/powerup_corners.png build/plots/ramp10_tt \
+	  build/plots/ramp10_ss_cold build/plots/ramp10_ff_hot --label "make plots: ramp10, $(PLOTS_LABEL)"
+	$(PYTHON) doc/plot_tempco.py build/plots/tempco_tt doc/plots/tap_temperature.png \
+	  $(if $(TEMPCO_MODEL),--model $(TEMPCO_MODEL)) --label "make plots: tempco, $(PLOTS_LABEL)"
+	$(PYTHON) doc/plot_spread.py $(VALUES) doc/plots/threshold_spread.png \
+	  --label "$(VALUES)/values.csv, $(VALUES_LABEL)"
+	$(PYTHON) doc/plot_core_layout.py doc/plots/core_layout.png
+	$(PYTHON) doc/datasheet_table.py $(VALUES) "$(VALUES_LABEL)"
+
+# Mismatch spread of the tap and the VDD_OK falling threshold, outside CI (about 30 minutes on
+# 8 cores at 200 samples); compare build/mc/summary.txt with the model's sigmas
+.PHONY: mc
+MC_SAMPLES ?= 200
+mc: layout
+	for bench in ramp10 vddok_ramp; do for corner in ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MC_SAMPLES) -j $(JOBS) \
+	    --out build/mc/$${bench}_$$corner || true; done; done
+	$(PYTHON) model/mc_summary.py build/mc build/mc/summary.txt
 
 test: layout sizing pytest signoff
 

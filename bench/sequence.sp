@@ -119,8 +119,8 @@ cl_core_rst_n core_rst_n 0 20f
 
 .control
 set num_threads=1
-* por_seq and its wrapper, compiled for Icarus into this run's folder
-shell iverilog -g2012 -o por_seq.vvp $ROOT/rtl/por_seq.sv $ROOT/rtl/por_seq_cosim.sv
+* por_seq and its wrapper, compiled for Icarus into this run's folder (the wrapper first: it sets the time scale)
+shell iverilog -g2012 -o por_seq.vvp $ROOT/rtl/por_seq_cosim.sv $ROOT/rtl/por_seq.sv
 set wr_singlescale
 set wr_vecnames
 save v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(v12) v(v10) v(v08) v(v06) v(v05) v(v04)

@@ -446,3 +446,61 @@ Kit resistor model overflow voids two runs
    error (``signoff run signoff/bg_ota.toml -j 2``). The schematic shows the same in bg_res at
    ss_cold sample 79. Cause: the res_xhigh_po body's voltage term overflows during the operating
    point's first iterations. Fix: open.
+
+Reset logic
+-----------
+
+Model disagreed with the RTL in every flag
+   Symptom: 22,968 mismatches in the 1 MHz set, the model's flags never set while the RTL's
+   were (``python3 bench/logic.py``, first run of ``tb/tb_por_seq.sv``). Cause: the model was a
+   SystemVerilog class; Icarus 13 shifts an unpacked array member of a class wrongly inside a
+   loop (every element took the new sample) and reads a bit select of a packed member as the
+   whole vector. Fix: the model is a module of variables and tasks, its input history a packed
+   vector per input; 0 mismatches in every parameter set since.
+
+Watchdog expected to clear one edge early
+   Symptom: one failed expectation, "watchdog: cleared when VCC_EN low is seen" (same bench,
+   1 MHz set). Cause: the bench, not the RTL: wdog is a flop behind the two-flop VCC_EN
+   synchroniser, so it falls at the third edge after VCC_EN, as the model also says. Fix: the
+   bench expects the third edge.
+
+Reset test read known outputs as unknown
+   Symptom: 47,601 unknown-output events with the outputs printed as 00000
+   (``tb/tb_por_seq_reset.sv``, RTL and Yosys netlist alike). Cause: Icarus 13's ``$isunknown``
+   of a concatenation returned true for known values. Fix: the test reduces the outputs with XOR
+   and compares with ``1'bx``; 0 events, and a copy of the RTL with flag_vdd's reset removed
+   gives 6,048 events (scratch run, not committed).
+
+conb_1 padding stopped the flow
+   Symptom: detail_place ended with DPL-0039, "sky130_fd_sc_hd__ss_100C_1v60/
+   sky130_fd_sc_hd__conb_1 did not match any masters" (``flow/run.sh``, first run). Cause: the
+   hook passed the Liberty cell's full name, with its library, where set_placement_padding wants
+   the LEF master's name. Fix: ``-masters sky130_fd_sc_hd__conb_1``; the flow then ran to the end
+   (``signoff sim signoff/needle_guard.toml flow``).
+
+Error-and-noise model
+---------------------
+
+Poly resistors silent in .noise
+   Symptom: one res_xhigh_po strip of 5.73 x 70.835 um gave 0.046 of its 4kTR noise density at
+   1 kHz, and the noise summary listed only its two heads (``signoff sim
+   signoff/needle_guard.toml model --corner tt``, run ``strip_noise``). Cause: the kit writes the
+   body as a resistor whose value depends on its own voltage, and ngspice gives such a resistor
+   no noise. Fix: the model's noise run places across every strip a resistor of the strip's value
+   in parallel with its negative, the negative one marked noisy=0. The DC value is unchanged
+   (checked to 0.1%) and the strip then gives 1.001 of 4kTR; the bench stops if that check fails.
+
+NaN noise from the ENBL gate
+   Symptom: the noise run's summary gave -nan for xenbl.xg1n and xenbl.xg2n (same command).
+   Cause: the two series nfet_g5v0d10v5 of enbl_cmp's LOOP_OK gate are fully on in regulation,
+   and the kit's thermal noise of such a device is negative. Fix: enbl_cmp is left out of the
+   noise run, with 1 pF on LV2 and LV3 for its input gates; the bench stops on any device whose
+   share of the noise is negative or not a number.
+
+Brown-out trips from a DC sweep
+   Symptom: the falling trip of bor_cmp moved by 0.58 mV per mV of offset at its INN input
+   instead of 1 mV, and the sweep through the two dividers took 6 minutes (same command, first
+   version of the ``trips`` run). Cause: a DC sweep jumps between the two states of the
+   hysteresis near the trip, and the kit's poly model makes each point of the divider sweep slow.
+   Fix: the comparator input falls at 1 mV/us in a transient, with the dividers' ratios taken from
+   an operating point; the sensitivities are then 4.00 and 2.50 (1 / ratio) and the run takes 1 s.

@@ -21,16 +21,27 @@ LAYERS = [
 ]
 
 
-def main(gds, png, title):
+def flat_top(gds):
+    """The GDS file's top cell, flattened."""
     lib = gdstk.read_gds(gds)
     top = lib.top_level()[0]
-    flat = top.copy(top.name + "_flat").flatten()
-    fig, ax = plt.subplots(figsize=(6.4, 5.2), dpi=110)
+    return top.copy(top.name + "_flat").flatten()
+
+
+def draw_layers(ax, flat, offset=(0.0, 0.0)):
+    """The drawing layers of a flat cell on ax, shifted by offset (um)."""
+    dx, dy = offset
     for key, name, colour in LAYERS:
-        polys = [p.points for p in flat.polygons if (p.layer, p.datatype) == key]
+        polys = [p.points + (dx, dy) for p in flat.polygons if (p.layer, p.datatype) == key]
         if polys:
             ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none",
                                              alpha=0.45, label=name))
+
+
+def main(gds, png, title):
+    flat = flat_top(gds)
+    fig, ax = plt.subplots(figsize=(6.4, 5.2), dpi=110)
+    draw_layers(ax, flat)
     (x0, y0), (x1, y1) = flat.bounding_box()
     for lab in flat.labels:
         if lab.texttype == 5 and lab.layer in (68, 69, 70):

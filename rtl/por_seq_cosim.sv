@@ -1,0 +1,42 @@
+// por_seq_cosim: por_seq with one input and one output vector, for ngspice's d_cosim.
+//
+// The time scale maps ngspice's seconds onto Icarus's time: without one, Icarus takes 1 s
+// units and every event of a microsecond-scale run lands at time 0, so no flop ever clocks.
+// The sequence deck compiles this file first, so por_seq inherits it.
+`timescale 1ns / 1ps
+//
+// d_cosim runs Icarus or Verilator; Verilator's vlnggen reorders scalar ports, so the
+// ports are packed into one input vector and one output vector whose bit order is fixed
+// here. The defaults are the values for the whole-monitor bench, which clocks por_seq at
+// 1 MHz: an 8-cycle hold (8 us, so that the core leaves reset within the 5 us window the
+// sequence checks before each of its next events, 24 to 30 us after each ramp starts) and a
+// 2000-cycle watchdog (2.0 ms, against the 1.06 ms of a 1 ms VCC ramp plus the monitor's
+// release). A product instance uses por_seq itself, with its own defaults (24 MHz).
+module por_seq_cosim #(
+  parameter int HOLD_CYCLES = 8,
+  parameter int WDOG_CYCLES = 2000
+) (
+  input  logic [7:0] din,   // {flag_clr, vcc_en, enbl, vdd_ok, vcc_ok, rstn_1v8, vdd_por, clk}
+  output logic [4:0] dout   // {flag_ref, flag_vdd, flag_vcc, wdog, core_rst_n}
+);
+
+  por_seq #(
+    .HOLD_CYCLES(HOLD_CYCLES),
+    .WDOG_CYCLES(WDOG_CYCLES)
+  ) u_por_seq (
+    .clk       (din[0]),
+    .vdd_por   (din[1]),
+    .rstn_1v8  (din[2]),
+    .vcc_ok    (din[3]),
+    .vdd_ok    (din[4]),
+    .enbl      (din[5]),
+    .vcc_en    (din[6]),
+    .flag_clr  (din[7]),
+    .core_rst_n(dout[0]),
+    .wdog      (dout[1]),
+    .flag_vcc  (dout[2]),
+    .flag_vdd  (dout[3]),
+    .flag_ref  (dout[4])
+  );
+
+endmodule

@@ -158,6 +158,9 @@ runs each, about 10% each); the 3.9 ms sequence runs at the three corners only.
 
 `make crossings` runs each block's shortest bench at the corner crossings (outside CI) and writes
 `doc/crossings.rst`; `make layout` writes `build/gds/CELL.gds` for the four drawn cells.
+`make logic` runs the reset logic's Icarus benches (`bench/logic.py`, about 20 s) and `make flow`
+its stock OpenROAD flow on sky130hd with the timing at both corners (`bench/flow.py`, 60 s wall
+and 74 s CPU on this machine with `NUM_CORES=2`); signoff runs both as the benches logic and flow.
 
 ## Layout of the project
 
