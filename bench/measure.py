@@ -506,6 +506,53 @@ def glitch(table):
     return figures
 
 
+# ENBL_Q delay against V06's loaded time constant (DR15)
+
+# Times in us of bench/enblq.sp: the 20 nA step into V06, and the windows before and after it
+# over which V06's level is averaged.
+ENBLQ_STEP_US = 45.0
+ENBLQ_BEFORE_US = (40.0, 45.0)
+ENBLQ_AFTER_US = (57.0, 60.0)
+# the step must move V06 by at least this much to be read; 20 nA on 308 kOhm gives about 6 mV
+ENBLQ_MIN_STEP_V = 1e-3
+
+
+def step_time_constant(t, v, step, before, after):
+    """Time constant of a node's response to a step at `step`: the time its deviation from the
+    level before takes to reach 1 - 1/e of the level after (first-order reading)."""
+    start = window_mean(t, v, *before)
+    end = window_mean(t, v, *after)
+    if abs(end - start) < ENBLQ_MIN_STEP_V:
+        raise NotFound(f"the step moved the node by {abs(end - start) * 1e3:.3g} mV only")
+    level = start + (1.0 - math.exp(-1.0)) * (end - start)
+    direction = "rise" if end > start else "fall"
+    reached = first_crossing(t, v, level, direction, after=step)
+    if reached is None:
+        raise NotFound("the node never reached 63% of its step")
+    return reached - step
+
+
+def enblq(table):
+    t, vcc, v06, enbl, enbl_q = columns(table, "time", "vcc", "v06", "enbl", "xdut.xrelease.enbl_q")
+    figures = Figures()
+
+    def delay():
+        enbl_rises, _ = logic_edges(t, enbl, vcc)
+        q_rises, _ = logic_edges(t, enbl_q, vcc)
+        if not enbl_rises or not q_rises:
+            raise NotFound("ENBL or ENBL_Q never rose")
+        return (q_rises[0] - enbl_rises[0]) / US
+
+    def tau():
+        return step_time_constant(t, v06, ENBLQ_STEP_US * US, tuple(x * US for x in ENBLQ_BEFORE_US),
+                                  tuple(x * US for x in ENBLQ_AFTER_US)) / US
+
+    figures.add("td_us", delay)
+    figures.add("v06_tau_us", tau)
+    figures.add("td_over_tau", lambda: delay() / tau())
+    return figures
+
+
 # sequence
 
 US = 1e-6
@@ -778,7 +825,7 @@ def sequence_report(table, checks_class=Sequence):
 BENCHES = {
     "ramp10": ramp10, "ramp1ms": ramp1ms, "tempco": tempco, "iq": iq,
     "vddok_ramp": vddok_ramp, "vddok_step": vddok_step, "vccok": vccok,
-    "glitch": glitch, "sequence": sequence, "restart": restart,
+    "glitch": glitch, "sequence": sequence, "restart": restart, "enblq": enblq,
 }
 REPORTED = {"sequence": Sequence, "restart": Restart}
 
@@ -788,6 +835,7 @@ DECIMALS = {
     "out12_box_pct": 4, "drift_ppm": 3, "icc_ua": 4, "vccok_hyst_mv": 3, "vddok_hyst_mv": 3,
     "dv_mv": 3, "errors": 0, "overshoot_pct": 3, "enbl_rises": 0, "rstn_rises": 0,
     "rstn_runt_pct": 2, "line_pct": 4, "release_worst_us": 3,
+    "td_us": 3, "v06_tau_us": 4, "td_over_tau": 3,
 }
 
 

@@ -182,15 +182,25 @@ those of ``signoff/needle_guard.toml``; results are those of the CI run named in
    * - DR15
      - ENBL_Q's delay against the loaded V06.
      - Serious
-     - Not done: ENBL_Q's delay is still about 2 us and was not measured against three loaded
-       time constants of V06 (3.0 to 3.6 us by the review's figures); the sequence's VCC off-on
-       with VDD at 1.45 V passes at the three corners, and the item is open in signoff/pending.
-     - function_tt, function (VCC off-on with VDD at 1.45 V)
+     - Measured, no change needed: the bench enblq steps 20 nA into V06 once the monitor has
+       settled and reads V06's loaded constant from its response (every load on the node, the
+       string's real source resistance); ENBL_Q's delay after ENBL is 4.2, 5.2 and 3.4 of those
+       constants at tt, ss_cold and ff_hot (constants 0.55, 0.66 and 0.49 us; delays 2.35, 3.44
+       and 1.64 us; `signoff sim ... enblq`, one run a corner), about half the review's hand
+       estimate of 1.0 to 1.2 us; what makes the difference was not broken down.
+     - enblq_delay (own row, at least 3, every corner); function_tt, function (VCC off-on with
+       VDD at 1.45 V)
    * - DR16
      - The reset logic has no reset of its own and reads a frame gap as a fault.
      - Serious
-     - Not built yet (reset logic pending).
-     - logic_bench (pending)
+     - Fixed as the review says: release has a VDD power-on detect (vdd_por, an RC and Schmitt
+       on VDD) and three more Schmitt down-shifters (dshift) beside RSTN_1V8's; por_seq is
+       cleared by VDD_POR, sets a flag only on an unplanned loss (VCC while VCC_EN is high, VDD
+       and the reference while the VCC_OK copy is high, each fall taken one clock after its
+       qualifier so that a collapse of VCC flags only VCC), and its watchdog is armed by VCC_EN.
+     - logic_bench (the DR16 sequences and the reset test from all flops unknown); the
+       sequence bench, which co-simulates por_seq and checks its reset and cause flags at the
+       three corners (function_tt, function)
    * - DR17
      - PNP cells at their own 6.7 um pitch break difftap.3.
      - Minor

@@ -746,3 +746,60 @@ def test_cli_without_folder_fails():
                             capture_output=True, text=True, cwd=ROOT, env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# enblq (DR15)
+
+def ideal_enblq(td_us=2.5, tau_us=1.0, step_mv=6.0, enbl_at=20.0):
+    """ENBL rising at enbl_at, ENBL_Q td later, and V06 answering the 45 us step with one constant."""
+    t = grid(60, 0.01)
+    vcc = pwl(t, [(0, 0), (1, 0), (11, 3.3), (60, 3.3)])
+    after = np.clip(t - 45 * US, 0, None)
+    v06 = 0.6 + step_mv * 1e-3 * (1 - np.exp(-after / (tau_us * US)))
+    return {"time": t, "vcc_src": vcc, "vcc": vcc, "v06": v06, "enbl": logic(t, vcc, enbl_at),
+            "xdut.xrelease.enbl_q": logic(t, vcc, enbl_at + td_us)}
+
+
+@pytest.mark.parametrize("td, tau", [(2.5, 1.0), (3.0, 0.5), (1.2, 0.9)])
+def test_enblq_known_delay_and_constant(td, tau):
+    result = measure.enblq(ideal_enblq(td, tau))
+    assert result["td_us"] == pytest.approx(td, abs=0.02)
+    assert result["v06_tau_us"] == pytest.approx(tau, rel=0.03)
+    assert result["td_over_tau"] == pytest.approx(td / tau, rel=0.04)
+
+
+def test_enblq_falling_step_reads_the_same_constant():
+    result = measure.enblq(ideal_enblq(2.0, 0.8, step_mv=-6.0))
+    assert result["v06_tau_us"] == pytest.approx(0.8, rel=0.03)
+
+
+def test_enblq_delay_is_enbl_q_after_enbl_not_before():
+    table = ideal_enblq(2.0, 1.0)
+    # ENBL_Q rising before ENBL gives a negative delay, which the row's minimum then refuses
+    table["enbl"], table["xdut.xrelease.enbl_q"] = table["xdut.xrelease.enbl_q"], table["enbl"]
+    assert measure.enblq(table)["td_us"] == pytest.approx(-2.0, abs=0.02)
+
+
+def test_enblq_without_a_step_or_release_gives_no_figure():
+    result = measure.enblq(ideal_enblq(step_mv=0.2))
+    assert "only" in result.missing["v06_tau_us"] and "td_over_tau" in result.missing
+    table = ideal_enblq()
+    table["xdut.xrelease.enbl_q"] = np.zeros(len(table["time"]))
+    result = measure.enblq(table)
+    assert "never rose" in result.missing["td_us"]
+
+
+def test_enblq_needs_every_column():
+    table = ideal_enblq()
+    del table["v06"]
+    with pytest.raises(measure.InputError):
+        measure.enblq(table)
+
+
+def test_cli_enblq(tmp_path):
+    write_table(tmp_path, "enblq", ideal_enblq(2.5, 1.0))
+    result = run_cli("enblq", "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["td_us"] == pytest.approx(2.5, abs=0.02)
+    assert values["td_over_tau"] == pytest.approx(2.5, rel=0.04)

@@ -1,0 +1,65 @@
+needle-guard ENBL_Q delay against the loaded V06 (DR15)
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=3.3 vcore=1.8
+
+.include ../netlist/needle_guard.spice
+.include ../netlist/bg_core.spice
+.include ../netlist/bg_pnp.spice
+.include ../netlist/bg_res.spice
+.include ../netlist/bg_ota.spice
+.include ../netlist/bg_start.spice
+.include ../netlist/tap_string.spice
+.include ../netlist/div_vcc.spice
+.include ../netlist/div_vdd.spice
+.include ../netlist/enbl_cmp.spice
+.include ../netlist/bor_cmp.spice
+.include ../netlist/release.spice
+.include ../netlist/dshift.spice
+.include ../netlist/vdd_por.spice
+
+* supplies through 10 Ohm, 1 nF on each pin
+vcc_source vcc_src 0 pwl(0 0 1u 0 11u {vdd})
+rcc vcc_src vcc 10
+ccc vcc 0 1n
+vdd_source vdd_src 0 {vcore}
+rdd vdd_src vdd 10
+cdd vdd 0 1n
+
+xdut vcc vdd 0 v12 v10 v08 v06 v05 v04 enbl vcc_ok vdd_ok rst_n rstn_1v8
++ enbl_1v8 vcc_ok_1v8 vdd_ok_1v8 vdd_por needle_guard
+
+* tap and logic loads
+ct12 v12 0 0.5p
+ct10 v10 0 0.5p
+ct08 v08 0 0.5p
+ct06 v06 0 0.5p
+ct05 v05 0 0.5p
+ct04 v04 0 0.5p
+cl_enbl enbl 0 20f
+cl_vcc_ok vcc_ok 0 20f
+cl_vdd_ok vdd_ok 0 20f
+cl_rst_n rst_n 0 20f
+cl_rstn_1v8 rstn_1v8 0 20f
+cl_enbl_1v8 enbl_1v8 0 20f
+cl_vcc_ok_1v8 vcc_ok_1v8 0 20f
+cl_vdd_ok_1v8 vdd_ok_1v8 0 20f
+cl_vdd_por vdd_por 0 20f
+
+* V06's loaded time constant: once the monitor has settled, a 20 nA step into V06 at 45 us
+* (about 6 mV across the string's 308 kOhm) shows the node's response with every load on it:
+* the tap capacitor, both bor_cmp inputs and the wiring; times match ENBLQ_STEP_US in
+* bench/measure.py
+iv06_step 0 v06 pwl(0 0 45u 0 45.01u 20n)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vcc_src) v(vcc) v(v06) v(enbl) v(xdut.xrelease.enbl_q)
+* every node starts discharged, as VCC at 0 V means; an operating point there can
+* converge to a false state through the kit's poly resistor model
+* 20 ns steps: a tenth of the smallest V06 constant that the review's figures give
+tran 10n 60u 0 20n uic
+wrdata enblq.txt v(vcc_src) v(vcc) v(v06) v(enbl) v(xdut.xrelease.enbl_q)
+.endc
+
+.end
