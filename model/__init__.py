@@ -1,0 +1,1 @@
+"""Error-and-noise model of needle-guard"""
