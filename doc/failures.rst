@@ -471,6 +471,24 @@ Reset test read known outputs as unknown
    and compares with ``1'bx``; 0 events, and a copy of the RTL with flag_vdd's reset removed
    gives 6,048 events (scratch run, not committed).
 
+por_seq never clocked in the sequence deck
+   Symptom: with por_seq co-simulated, CORE_RST_N and every flag stayed at 0 V through a 130 us
+   cut of the sequence at tt, while RSTN_1V8 rose at 15.3 us (``signoff sim`` of a development
+   copy of ``bench/sequence.sp``). Cause: the RTL has no time scale, so Icarus took 1 s units and
+   d_cosim's microsecond events all fell at time 0. Fix: the wrapper ``rtl/por_seq_cosim.sv``
+   carries ``timescale 1ns / 1ps`` and the deck compiles it first; CORE_RST_N then rose at
+   24.5 us and the VDD-dip and VCC-dip flags set and cleared on time, and the whole sequence at
+   tt gave 0 errors.
+
+RSTN_1V8 runt when VDD switches on
+   Symptom: RSTN_1V8 high from 0.02 to 0.15 us, with VCC off, as VDD came up in 10 ns at the start
+   of the same run. Cause: the down-shifter's inner node FA starts at VSS and only its 20 to
+   100 nA load charges it, so the output inverter sees a low input until then; VDD_POR had the
+   same lag at its Schmitt node. Fix: a 4 x 4 um MIM from FA (and from vdd_por's SA) to VDD, so
+   the node starts with the rail; the runt is gone and VDD_POR is high from 0.01 us. Cost: the
+   down-shifter's fall after its input falls is about 1 us slower (RSTN_1V8 fell at 45.7 us
+   instead of 44.6 us on the VDD dip), inside the sequence's checks.
+
 conb_1 padding stopped the flow
    Symptom: detail_place ended with DPL-0039, "sky130_fd_sc_hd__ss_100C_1v60/
    sky130_fd_sc_hd__conb_1 did not match any masters" (``flow/run.sh``, first run). Cause: the
