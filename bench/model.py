@@ -43,10 +43,12 @@ BOR_X_SWING = 0.3
 BOR_PAIR_SIDE = [(25, 8)] * 4
 BOR_MIRROR_LOWER = (4, 20)
 BOR_MIRROR_UPPER = (4, 1)
-ENBL_PAIR_SIDE = [(36, 8)] * 4
+ENBL_PAIR_SIDE = [(72, 4)] * 4
 ENBL_UNIT = (4, 20)
-ENBL_UNITS_DIODE = 12
-ENBL_UNITS_OUTPUT = 3
+ENBL_UNITS_DIODE = 23
+ENBL_UNITS_OUTPUT = 5
+# at the trip the two-unit tail splits as the mirror's 23:5 ratio: 2 x 23/28 on the LV2 side
+ENBL_PD_SHARE = 2 * ENBL_UNITS_DIODE / (ENBL_UNITS_DIODE + ENBL_UNITS_OUTPUT)
 OTA_PAIR_SIDE = [(50, 8)] * 4
 OTA_MIRROR_SIDE = [(10, 16)] * 2
 
@@ -308,7 +310,8 @@ def gm_over_id(env, sens):
     currents = {
         "ota_pair": tail / 2, "ota_mirror": tail / 2, "ota_mirror_deg": tail / 2,
         "bor_pair": 1.5 * unit, "bor_mirror": 1.5 * unit,
-        "enbl_pd": 1.6 * unit, "enbl_px": 0.4 * unit, "enbl_unit": 1.6 * unit / ENBL_UNITS_DIODE,
+        "enbl_pd": ENBL_PD_SHARE * unit, "enbl_px": (2 - ENBL_PD_SHARE) * unit,
+        "enbl_unit": ENBL_PD_SHARE * unit / ENBL_UNITS_DIODE,
     }
     text = deck_head(env, "needle-guard model: gm/ID of the matched devices") + f"""
 vsup sup 0 {env['vdd']}

@@ -156,8 +156,14 @@ those of ``signoff/needle_guard.toml``; results are those of the CI run named in
      - The ENBL threshold is 0.88, 0.84 and 0.81 of the regulated drop at ss_cold, tt and ff_hot,
        since the ratioed mirror's slope n VT ln 4 falls with n.
      - Minor
-     - Not fixed: a threshold that tracks the drop over temperature needs a reference to the
-       bipolar dV_BE, which the comparator does not have (open, signoff/pending).
+     - The pair runs deeper in weak inversion (4 x W 72 / L 4 a side, 1152 um2) with a 23:5 mirror:
+       0.888 to 0.897, 0.875 to 0.880 and 0.864 to 0.865 of the drop at -40, 27 and 125 C over tt,
+       ss and ff (enbl_cmp threshold sweep). The gate takes LOOP_OK delayed by about 0.7 us, since
+       the end of the comparator's tail boost made DROP read high for about half a microsecond
+       (doc/failures.rst). enbl_overdrive at least 7.1 mV in 90 samples; enbl_ramp10 at most 3.3%
+       at the three corners and 2.9% in 30 ff_hot samples; enbl_ramp1ms_mismatch at most 5.4% in
+       29 ss_cold samples, and no value in sample 12, where LOOP_OK never rises (bias mismatch in
+       bg_ota, open in signoff/pending).
      - enbl_ramp1ms_mismatch, enbl_overdrive
    * - FC6
      - At ss_cold the restart from 1.0 V released 12.9 us after VCC crossed 2.7 V.

@@ -318,7 +318,47 @@ Upper limit of the ENBL window delays the release
 
 ENBL threshold slope shallower than PTAT
    Symptom: 59, 73 and 93 mV against a regulated drop of 67, 87 and 116 mV at ss_cold, tt and
-   ff_hot (enbl_cmp threshold sweep). Cause: the slope factor n falls with temperature. Open.
+   ff_hot (enbl_cmp threshold sweep). Cause: the slope factor n falls with temperature, and the
+   pair (W 36, L 8, 0.5 uA) sat near moderate inversion, where the ratioed threshold loses more
+   of its ratio to the drop towards 125 C. The threshold sweep (DC, ideal core, bias generator
+   copied from bg_ota, tt, ss and ff at -40, 27 and 125 C) with the pair at 1152 um2 a side gave a
+   ratio falling 8.4% from -40 to 125 C at L 20, 5.7% at L 8, 3.1% at L 4, 3.3% at L 3 and 5% at
+   L 2. Fix: pair of 4 x W 72 / L 4 a side and a 23:5 mirror (4.6 in place of 4): 0.892, 0.878 and
+   0.864 of the drop at tt, 0.888 to 0.864 at ss, 0.897 to 0.865 at ff; every ratio in 0.85 to
+   0.9. enbl_od (``signoff sim ... enbl_od --samples 30`` at tt, ss_cold and ff_hot): at least
+   7.1 mV, ff_hot sample 25 (9.9 mV before). enbl_od reads about 2.5 mV more than the DC sweep's
+   margin, since its 0.2 mV/us ramp meets the comparator's delay near the trip: at tt, 27 C it
+   gives 13.1 mV, and 11.4 mV with the ramp four times slower, against 10.6 mV from the sweep;
+   as 1 - od/drop its ratios are 0.837 to 0.859, flat over -40 to 125 C (``--at
+   temp=-40,27,125``). Tried and not kept: one tail unit in place of two, which flattens the
+   ratio's fall to 2.2% (0.875 to 0.856 with 23:5) but halves the comparator's speed (next two
+   notes).
+
+ENBL high with the drop at 0.68 of its regulated value
+   Symptom: with the new threshold (0.864 at 125 C) the tap error at ENBL's edge on ramp10 at
+   ff_hot grew from 10.3% to 11.8% (development copy of ramp10 with enbl_cmp's nodes saved).
+   Cause: DROP rose at the moment the boost ended, with the drop at 0.68 of its regulated value.
+   The boost's end steps the tail from several uA to 0.5 uA; the mirror's diode node (about
+   2500 um2 of gates) holds its charge for about half a microsecond, the output units keep
+   sinking the boosted current, and X falls, which reads as a drop above the threshold. The same
+   step coupled through the pair's gates pulls the drop from 0.85 to 0.68 of its regulated value
+   and the tap from 1.097 to 1.047 V. The old threshold (0.81) hid this, as the ENBL edge then
+   fell in the same dip. Fix: the gate takes LOOP_OK delayed on its rise (four bias units in
+   series into a 16 um2 gate, about 0.7 us at tt), cleared at once when LOOP_OK falls. ramp10 at
+   tt, ss_cold and ff_hot (signoff sim, drawn core): ENBL error 3.27, 2.22 and 1.32% (3.97, 3.53
+   and 10.32% before); release 7.05, 9.16 and 5.62 us (6.23, 8.07 and 5.13 us before). A 9 um2
+   gate left ENBL at 5.9% at ff_hot. The release at ss_cold keeps 0.85 us to its 10 us limit.
+
+Smaller PTAT boost in enbl_cmp
+   Symptom: with the boost made of four bias units (1 uA at tt) in place of the 3 to 15 uA device,
+   the overshoot on ramp10 fell to 3.8% at ff_hot and 6.6% at tt, but the release came at 12.5 us
+   (tt) and 24.3 us (ss_cold) with one tail unit, 8.7 and 14.0 us with two (development copies
+   of ramp10, drawn core). Cause: at ss_cold the tail lagged LV2 and LV3, the pair's gates loaded
+   them as several pF and LOOP_OK came at 15 us; the mirror's diode node, fed only by the pair,
+   took about 3 us to charge, and X then slewed from the clamp with about 10 nA. Not kept. The
+   runs show that the abrupt end of the large boost is one cause of the tap's dip after LOOP_OK,
+   and so of the overshoot that follows it (startup_overshoot); a boost that ends gradually, or
+   one ended by a sense of the pair's conduction before LOOP_OK, is not yet tried.
 
 Benches
 -------
@@ -485,9 +525,13 @@ RSTN_1V8 runt when VDD switches on
    of the same run. Cause: the down-shifter's inner node FA starts at VSS and only its 20 to
    100 nA load charges it, so the output inverter sees a low input until then; VDD_POR had the
    same lag at its Schmitt node. Fix: a 4 x 4 um MIM from FA (and from vdd_por's SA) to VDD, so
-   the node starts with the rail; the runt is gone and VDD_POR is high from 0.01 us. Cost: the
-   down-shifter's fall after its input falls is about 1 us slower (RSTN_1V8 fell at 45.7 us
-   instead of 44.6 us on the VDD dip), inside the sequence's checks.
+   the node starts with the rail; the runt is gone and VDD_POR is high from 0.01 us.
+   That MIM slowed the down-shifter's fall: RSTN_1V8 fell 1.1 us later on the VDD dip at tt, and
+   at ss_cold it was still high at 47 us, a wrong state of the whole sequence (``signoff sim
+   signoff/needle_guard.toml sequence --corner ss_cold``). Fix: in dshift a 3 x 3 um MIM and one
+   0.42/20 load unit instead of two in series; RSTN_1V8 then falls 0.5 us (tt) and 1.3 us
+   (ss_cold) after VDD_OK on the dip, with no runt at switch-on (130 us cut of the sequence at
+   both corners).
 
 conb_1 padding stopped the flow
    Symptom: detail_place ended with DPL-0039, "sky130_fd_sc_hd__ss_100C_1v60/

@@ -14,15 +14,18 @@ xbs HB LOOP_OK VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 xbl TAIL VSS HB VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, one well on the common source
-* pfet tt L8 G18: 5.5e-9 A/um; 0.5 uA over 288 um stays in weak inversion; 1152 um2 a side
-xpa1 PX LV3 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpa2 PX LV3 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpa3 PX LV3 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpa4 PX LV3 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpd1 PD LV2 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpd2 PD LV2 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpd3 PD LV2 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpd4 PD LV2 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=36 l=8 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* L = 4 keeps the pair deep in weak inversion: pfet tt L4, 1.4e-9 A/um on the LV2 side and 3.1e-10 A/um on
+* the LV3 side give gm/ID 19.7 and 20.4 of at most 21.3 (ss_cold 24.7 of 27.3, ff_hot 15.0 of 15.9); at L = 8
+* and 36 um the pair sat nearer moderate inversion and the threshold lost 6% of its ratio to the drop from
+* -40 to 125 C, at L = 4 it loses 3%; 4 x 72 x 4 = 1152 um2 a side (DR4)
+xpa1 PX LV3 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xpa2 PX LV3 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xpa3 PX LV3 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xpa4 PX LV3 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xpd1 PD LV2 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xpd2 PD LV2 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xpd3 PD LV2 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58
+xpd4 PD LV2 TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * cascodes, gates on VSS, wells on their sources
 xka X VSS PX PX sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,10 +37,11 @@ xcl VSS VSS X X sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 
 * ratioed mirror load, units of 4/20
 * plain units: the inner node of a self-cascoded unit floated to 3.4 V at ss_cold while XD rose (false solution)
-* the comparator trips where the LV2 devices carry 12/3 = 4 times the current density of the LV3 devices; in weak
-* inversion that is a drop of about n VT ln 4: 59, 73 and 93 mV at -40, 27 and 125 C (0.88, 0.84 and
-* 0.81 of the regulated drop), at every process corner
-* nfet tt L16 G15 region: 40 nA a unit is weak inversion; 80 um2 a unit gives about 0.6 mV at the input
+* the comparator trips where the LV2 devices carry 23/5 = 4.6 times the current density of the LV3 devices;
+* threshold over the regulated drop (enbl_cmp threshold sweep: DC, ideal core, bias generator as in bg_ota):
+* 0.892, 0.878 and 0.864 at -40, 27 and 125 C at tt, 0.888 to 0.864 at ss, 0.897 to 0.865 at ff
+* nfet tt L16 (the table's longest; the units are L 20): 18 nA a unit, 4.5e-9 A/um, gm/ID 18.2 of at most 27.5;
+* 80 um2 a unit, 400 um2 on the LV3 side, 1840 um2 on the LV2 side
 xmd01 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd02 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd03 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -50,17 +54,32 @@ xmd09 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.5
 xmd10 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd11 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd12 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output, three units
+xmd13 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd14 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd15 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd16 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd17 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd18 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd19 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd20 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd21 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd22 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd23 XD XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output, five units
 xma1 X XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma2 X XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma3 X XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma4 X XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma5 X XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second stage, its load a copy of the LV2 side
-* two units' copy, 65 nA, five times the leaker below; YL high when the drop is above the threshold
+* four units' copy, 70 nA, six times the leaker below; YL high when the drop is above the threshold
 * nfet tt L1 G18: 2.1e-7 A/um; 4/1 trips X near 0.7 V, 0.3 V under the clamp
 xc1 YL X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xyl1 YPL XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xyl2 YPL XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xyl3 YPL XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xyl4 YPL XD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xydl YPL YPL VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xyol YL YPL VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -82,11 +101,35 @@ xiln YLB YL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xdrp DROP YLB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrn DROP YLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* gate with LOOP_OK
+* LOOP_OK delayed on its rise for the gate
+* the boost's end steps the tail down from several uA to 0.5 uA; the mirror's diode node (about 2500 um2 of
+* gates) holds its charge for about half a microsecond and X falls meanwhile, so DROP reads high whatever
+* the drop (ramp10 at ff_hot: DROP rose with the drop at 0.68 of its regulated value); the gate waits
+* for the mirror to settle. Four bias units in series (60 nA at tt) charge a 16 um2 gate to the
+* inverter's trip in about 0.7 us; the delay follows the PTAT bias, as the mirror's settling does.
+* LD sits at VCC or VSS, so the chain draws current only while LOOP_OK is low
+xdli_p LB LOOP_OK VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdli_n LB LOOP_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xds1 D1 VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xds2 D2 VBP D1 VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xds3 D3 VBP D2 VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xds4 LD VBP D3 VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cleared at once when LOOP_OK falls
+xdrs LD LB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gate capacitor, about 45 fF once LD passes the NMOS threshold; a 9 um2 gate let DROP's false high through
+* at ff_hot (ENBL at 5.9% tap error), 16 um2 does not
+xdc VSS LD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* weak PMOS, so LDB trips near the NMOS threshold
+xdi1p LDB LD VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdi1n LDB LD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdi2p LOKD LDB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdi2n LOKD LDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate with the delayed LOOP_OK
 xg1p ENB DROP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2p ENB LOOP_OK VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2p ENB LOKD VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg1n ENB DROP G1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xg2n G1 LOOP_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xg2n G1 LOKD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * output, pulled up only through two bias units
 * after a fast switch-off the logic nodes keep about 0.35 V and every gate follows VCC up from there; with
@@ -115,5 +158,12 @@ cw24 DROP VSS 5f
 cw25 ENB VSS 5f
 cw26 G1 VSS 5f
 cw28 OS VSS 5f
+cw29 LB VSS 5f
+cw30 D1 VSS 5f
+cw31 D2 VSS 5f
+cw32 D3 VSS 5f
+cw33 LD VSS 5f
+cw34 LDB VSS 5f
+cw35 LOKD VSS 5f
 
 .ends enbl_cmp
