@@ -2,7 +2,7 @@
 """Logic bench of por_seq, run by signoff as the command bench "logic".
 
 Compiles and runs in Icarus, in $SIGNOFF_DIR (or the folder given as the only argument):
-  - tb/tb_por_seq.sv, the self-checking bench against tb/por_seq_model.sv, with the 1 MHz
+  - tb/tb_por_seq.sv, the self-checking bench against tb/por_seq_model.sv, with the whole-monitor
     bench's parameters, the product's, and two small sets for the random part alone;
   - tb/tb_por_seq_reset.sv, the reset test, on the RTL and on the flattened netlists that
     Yosys (read_slang) writes from it.
@@ -28,8 +28,8 @@ RESET_BENCH = ["tb/tb_por_seq_reset.sv"]
 
 # name, top, sources (None: the Yosys netlists), parameters
 RUNS = [
-    ("bench_1mhz", "tb_por_seq", MODEL_BENCH,
-     {"HOLD": 8, "WDOG": 2000, "SEED": 1, "RANDOM_CYCLES": 30000, "DIRECTED": 1}),
+    ("bench_cosim", "tb_por_seq", MODEL_BENCH,
+     {"HOLD": 4, "WDOG": 2000, "SEED": 1, "RANDOM_CYCLES": 30000, "DIRECTED": 1}),
     ("product", "tb_por_seq", MODEL_BENCH,
      {"HOLD": 256, "WDOG": 48000, "SEED": 2, "RANDOM_CYCLES": 20000, "DIRECTED": 1}),
     ("random_small", "tb_por_seq", MODEL_BENCH,

@@ -70,13 +70,13 @@ cl_vdd_ok_1v8 vdd_ok_1v8 0 20f
 cl_vdd_por vdd_por 0 20f
 
 * reset logic on VDD: por_seq, co-simulated in Icarus behind its one-vector wrapper
-* the core clock, 1 MHz with 5 ns edges, and the sensor's controls come through 50 Ohm into
+* the core clock, 500 kHz with 5 ns edges, and the sensor's controls come through 50 Ohm into
 * 20 fF, as driven inputs do; logic levels are read at half the core rail's 1.8 V
 * VCC_EN is low over the planned frame gaps (VCC off 130 to 153 us and 205 to 228 us, and the
 * partly discharged restarts); the VCC dip at 75 us and the fast switch-off at 290 us are
 * unplanned losses. FLAG_CLR pulses after each flag check clear the cause flags.
 * times match SEQUENCE_FLAG_CHECKS in bench/measure.py
-vclk_source clk_src 0 pulse(0 {vcore} 0.5u 5n 5n 495n 1u)
+vclk_source clk_src 0 pulse(0 {vcore} 0.5u 5n 5n 995n 2u)
 rclk clk_src clk 50
 cclk clk 0 20f
 vcc_en_source vcc_en_src 0 pwl(

@@ -10,8 +10,8 @@
 //   WDOG_CYCLES = 48000  2.0 ms: the longest legitimate wait from VCC_EN rising to the
 //                        release is a 1 ms VCC ramp plus about 60 us (1.06 ms); 2 ms
 //                        leaves almost a factor of 2 for a slower supply and clock.
-// The whole-monitor ngspice bench clocks por_seq at 1 MHz and uses HOLD_CYCLES = 16
-// (16 us, inside the 60 us budget) and WDOG_CYCLES = 2000 (the same 2.0 ms).
+// The whole-monitor ngspice bench clocks por_seq at 500 kHz through por_seq_cosim, whose
+// defaults are its values (HOLD_CYCLES = 4, WDOG_CYCLES = 2000).
 //
 // No flop has an initial value: the VDD power-on pulse is the only reset (DR16), and the
 // reset test in tb/ starts from all flops unknown.

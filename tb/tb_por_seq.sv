@@ -3,7 +3,8 @@
 // every clock cycle (just after the edge and just before the next one).
 //
 // Parameters (set with iverilog -P): HOLD and WDOG as in por_seq, SEED for the random part,
-// RANDOM_CYCLES its length. The clock is 1 MHz, as in the whole-monitor bench.
+// RANDOM_CYCLES its length. The clock is 1 MHz here; the logic sees only cycle counts (the
+// whole-monitor bench runs it at 500 kHz).
 // Inputs change between 0.1 and 0.9 of a period after a rising edge, never at an edge:
 // RTL simulation has no metastability, so an input at an edge would be an undefined test.
 //
@@ -267,8 +268,9 @@ module tb_por_seq;
     expect_out(1, 1, 0, 0, 0, "watchdog: VCC_EN low not yet through the synchroniser");
     cyc(1);
     expect_out(1, 0, 0, 0, 0, "watchdog: cleared when VCC_EN low is seen");
-    //    the longest legitimate start-up (1 ms ramp plus 60 us at 1 MHz) must not fire it,
-    //    where the watchdog is set for the 1 MHz bench
+    //    the longest legitimate start-up (1 ms ramp plus 60 us, 1062 cycles at 1 MHz and
+    //    half as many at the whole-monitor bench's 500 kHz) must not fire it, where the
+    //    watchdog is set for that bench
     if (WDOG > 1062) begin
       vcc_en = 1'b0; vcc_ok = 1'b0; vdd_ok = 1'b0; enbl = 1'b0; rstn_1v8 = 1'b0;
       cyc(10);

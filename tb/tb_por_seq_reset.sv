@@ -2,7 +2,7 @@
 // Icarus starts every variable at X); after the VDD power-on pulse has risen no output may
 // ever be X or Z again.
 //
-// Two instances: por_seq_cosim (the 1 MHz bench's values, through its vectors) and por_seq
+// Two instances: por_seq_cosim (the whole-monitor bench's values, through its vectors) and por_seq
 // with the product's defaults. Compiled with the flattened netlists that Yosys writes from
 // the RTL in place of rtl/, the same test runs on gates (the logic bench does both).
 //

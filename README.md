@@ -10,7 +10,12 @@ core's LV2 and LV3 nodes down, so that the amplifier sees a real input differenc
 switches fully off. Every block is a transistor-level SPICE subcircuit on the kit's g5v0d10v5 MOS,
 pnp_05v5, res_xhigh_po and cap_mim_m3_1 devices. The core's four leaves (bg_pnp, bg_res, bg_ota,
 bg_start) are drawn in gdstk, pass signoff's DRC and LVS, and every row of the monitor is
-simulated on their extracted netlists.
+simulated on their extracted netlists. Four Schmitt down-shifters and a VDD power-on detect hand
+the monitor's outputs to the reset logic por_seq (synthesisable SystemVerilog on VDD, routed
+through the stock OpenROAD flow on sky130hd), which the whole-monitor sequence co-simulates in
+ngspice. A Python error-and-noise model, written as the core's equations and fed by block runs
+at the corner of its run, predicts the tap and every threshold's spread and estimates the reset
+threshold's jitter. The datasheet is `doc/datasheet.rst`.
 
 The start-up runs in this order. A kick on the bias line, ended by a bias sense at half the running
 current, brings up VBP without overdriving its mirrors. While the amplifier's input pair is still
@@ -46,6 +51,15 @@ tail boost ends on it, latched until the bias or the hold returns.
 | VDD_OK | output | VCC | VDD above its falling threshold (1.5 V), with hysteresis, while VCC_OK's comparator and ENBL_Q are high |
 | RST_N | output | VCC | low = reset; high when ENBL_Q and both comparators are high |
 | RSTN_1V8 | output | VDD | RST_N shifted to the core rail; low while VCC is absent |
+| ENBL_1V8, VCC_OK_1V8, VDD_OK_1V8 | output | VDD | ENBL, VCC_OK and VDD_OK shifted to the core rail, for por_seq |
+| VDD_POR | output | VDD | VDD power-on pulse: high from the moment VDD can drive logic until an RC on VDD has charged (about 6 us at tt) |
+
+por_seq (`rtl/por_seq.sv`, on VDD and the core clock) takes RSTN_1V8, the three shifted flags,
+VDD_POR, the sensor's VCC_EN and the core's FLAG_CLR, and gives the core CORE_RST_N
+(asserted at once, released 256 clocks after RSTN_1V8 is seen high through two flops), a start-up
+watchdog WDOG (VCC_EN high for 48,000 clocks, 2 ms at 24 MHz, without a release) and sticky cause
+flags FLAG_VCC, FLAG_VDD and FLAG_REF, which only an unplanned loss sets (a planned frame gap,
+VCC_EN low first, sets nothing).
 
 ENBL_Q is ENBL delayed by about 2 us on its rise and cleared at once on its fall. While VCC is
 under about 0.9 V, clamps supplied from VDD hold ENBL, ENBL_Q and the three VCC-domain outputs low.
@@ -172,8 +186,10 @@ and 74 s CPU on this machine with `NUM_CORES=2`); signoff runs both as the bench
 | `layout/` | one gdstk script a drawn cell and `primitives.py`, the shared drawing primitives |
 | `signoff/` | the locked limits, the configuration `needle_guard.toml`, one configuration a drawn cell, and the open items in `pending` |
 | `crossings/` | the corner-crossing configuration, kept out of `signoff/` since CI runs every configuration there |
-| `tests/` | pytest for `bench/measure.py`; planted faults in `tests/faults/` (a circuit fault and a layout fault) |
-| `doc/` | the design review table, the design failures, the corner crossings, the power-up plot and the layout plots |
+| `model/` | the error-and-noise model: the core's equations, the spread of each threshold, the noise integration; `bench/model.py` runs its block simulations |
+| `rtl/`, `tb/`, `flow/` | por_seq and its d_cosim wrapper; its Icarus benches (a self-checking bench around a behavioural model, the reset test); its ORFS script on sky130hd |
+| `tests/` | pytest for the project's measurement and bench scripts; planted faults in `tests/faults/` (two circuit faults, a layout fault and a logic fault) |
+| `doc/` | the datasheet, the design review table, the design failures, the corner crossings, and the plots |
 
 `netlist/bg_res.spice` and `netlist/tap_string.spice` are typed out by `netlist/gen_arrays.py`;
 the others are maintained by hand. Device sizes cite the rows of the sizing tables (for
