@@ -533,6 +533,25 @@ RSTN_1V8 runt when VDD switches on
    (ss_cold) after VDD_OK on the dip, with no runt at switch-on (130 us cut of the sequence at
    both corners).
 
+Co-simulation voided by time reversals
+   Symptom: the sequence gave no value at any corner: ngspice printed "Error: time reversal
+   (8.4015591e-05->8.401507237e-05) in Icarus Shim VPI!" seven times at tt, and an error voids a
+   run (CI run of commit 9a1fc63; the run itself reached its end). Cause: after the logic had
+   advanced to an analog step's end, ngspice rejected that step and went back about 0.5 ns; the
+   shim takes such a step back silently only within one Icarus tick, which was 1 ps. Fix: the
+   wrapper's time scale is ``1us / 10ns``, a 10 ns tick; the logic has no delays and a 2 us
+   clock, so nothing is lost. The 130 us cut of the sequence at tt that had shown one reversal
+   shows none.
+
+Restart bench stalled in one sample
+   Symptom: restart at ss_cold sample 23 had not finished after 30 minutes and gave no value
+   (CI run of commit 9a1fc63), while the other 89 runs took 1 to 4 minutes. Cause: the solver,
+   with trtol=1 and signoff's ngspice settings (ngbehavior=hsa), cut its step again and again
+   just after 107 us, as LOOP_OK came up after the restart from 0.5 V; the same deck ran to 130
+   us in 30 s without those settings. Which node lacks a path there was not found. Fix: a 1 TOhm
+   shunt from every node to VSS (``.option rshunt=1e12``, 1 pA/V) in the restart and sequence
+   decks; the stalled cut then ran to 110 us in 34 s.
+
 conb_1 padding stopped the flow
    Symptom: detail_place ended with DPL-0039, "sky130_fd_sc_hd__ss_100C_1v60/
    sky130_fd_sc_hd__conb_1 did not match any masters" (``flow/run.sh``, first run). Cause: the

@@ -2,8 +2,12 @@
 //
 // The time scale maps ngspice's seconds onto Icarus's time: without one, Icarus takes 1 s
 // units and every event of a microsecond-scale run lands at time 0, so no flop ever clocks.
+// Its 10 ns precision is the co-simulation's time step: ngspice may back up by a fraction of
+// a nanosecond after the logic has advanced (a rejected analog step), which the shim takes
+// in its stride within one tick and reports as a time reversal beyond it. The logic has no
+// delays and a 2 us clock in the bench, so 10 ns loses nothing.
 // The sequence deck compiles this file first, so por_seq inherits it.
-`timescale 1ns / 1ps
+`timescale 1us / 10ns
 //
 // d_cosim runs Icarus or Verilator; Verilator's vlnggen reorders scalar ports, so the
 // ports are packed into one input vector and one output vector whose bit order is fixed
