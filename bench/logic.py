@@ -29,7 +29,7 @@ RESET_BENCH = ["tb/tb_por_seq_reset.sv"]
 # name, top, sources (None: the Yosys netlists), parameters
 RUNS = [
     ("bench_cosim", "tb_por_seq", MODEL_BENCH,
-     {"HOLD": 4, "WDOG": 2000, "SEED": 1, "RANDOM_CYCLES": 30000, "DIRECTED": 1}),
+     {"HOLD": 2, "WDOG": 2000, "SEED": 1, "RANDOM_CYCLES": 30000, "DIRECTED": 1}),
     ("product", "tb_por_seq", MODEL_BENCH,
      {"HOLD": 256, "WDOG": 48000, "SEED": 2, "RANDOM_CYCLES": 20000, "DIRECTED": 1}),
     ("random_small", "tb_por_seq", MODEL_BENCH,

@@ -543,6 +543,13 @@ Co-simulation voided by time reversals
    clock, so nothing is lost. The 130 us cut of the sequence at tt that had shown one reversal
    shows none.
 
+Core reset late after the VDD dip
+   Symptom: "vdd_dip.recovered.core_rst_n: low at 70.37 us" at tt and ss_cold (CI run of commit
+   7d62768, sequence). Cause: at 500 kHz the 4-cycle hold plus the two synchroniser edges put the
+   core's release 12 us after RSTN_1V8 (58.6 us), past the 70 us at which the sequence expects
+   every output back. Fix: the bench's hold is 2 cycles (release 8 to 10 us after RSTN_1V8); the
+   product's 256-cycle hold is unchanged and the logic bench runs both.
+
 Restart bench stalled in one sample
    Symptom: restart at ss_cold sample 23 had not finished after 30 minutes and gave no value
    (CI run of commit 9a1fc63), while the other 89 runs took 1 to 4 minutes. Cause: the solver,

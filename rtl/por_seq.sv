@@ -11,7 +11,7 @@
 //                        release is a 1 ms VCC ramp plus about 60 us (1.06 ms); 2 ms
 //                        leaves almost a factor of 2 for a slower supply and clock.
 // The whole-monitor ngspice bench clocks por_seq at 500 kHz through por_seq_cosim, whose
-// defaults are its values (HOLD_CYCLES = 4, WDOG_CYCLES = 2000).
+// defaults are its values (HOLD_CYCLES = 2, WDOG_CYCLES = 2000).
 //
 // No flop has an initial value: the VDD power-on pulse is the only reset (DR16), and the
 // reset test in tb/ starts from all flops unknown.

@@ -13,12 +13,12 @@
 // ports are packed into one input vector and one output vector whose bit order is fixed
 // here. The defaults are the values for the whole-monitor bench, which clocks por_seq at
 // 500 kHz (a slower clock would cost ngspice fewer breakpoints, a faster one more): a
-// 4-cycle hold (8 us, so that the core leaves reset within the 5 us window the sequence
-// checks before each of its next events, 24 to 30 us after each ramp starts) and a
+// 2-cycle hold (4 us; with the two synchroniser edges the core leaves reset 8 to 10 us after
+// RSTN_1V8 rises, inside the 11.5 us the sequence allows after the VDD dip) and a
 // 2000-cycle watchdog (4 ms, against the 1.06 ms of a 1 ms VCC ramp plus the monitor's
 // release). A product instance uses por_seq itself, with its own defaults (24 MHz).
 module por_seq_cosim #(
-  parameter int HOLD_CYCLES = 4,
+  parameter int HOLD_CYCLES = 2,
   parameter int WDOG_CYCLES = 2000
 ) (
   input  logic [7:0] din,   // {flag_clr, vcc_en, enbl, vdd_ok, vcc_ok, rstn_1v8, vdd_por, clk}
