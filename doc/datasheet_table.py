@@ -23,7 +23,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "needle_guard.toml"
 OUT = ROOT / "doc" / "datasheet_table.rst"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
-WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>[0-9]+))?$")
+# "tt", "tt sample 7", or, for a row judged on a statistic of its samples, "tt, sigma of 30 samples"
+WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>[0-9]+)"
+                   r"|, (?P<statistic>[a-z0-9/]+) of (?P<count>[0-9]+) samples)?$")
 
 
 class TableError(Exception):
@@ -76,10 +78,17 @@ def read_values(path, rows, corners):
                 raise TableError(f"{path}:{number}: {name} at {where} repeated")
             seen.add((name, where))
             sample = int(match["sample"]) if match["sample"] else None
-            if (sample is None) == ("samples" in rows[name]):
+            statistic = match["statistic"]
+            if statistic is not None:
+                if statistic != rows[name].get("statistic"):
+                    raise TableError(f"{path}:{number}: {where!r} does not fit row {name}")
+                case = f"{statistic} of {match['count']} samples"
+            elif (sample is None) == ("samples" in rows[name]) or "statistic" in rows[name]:
                 raise TableError(f"{path}:{number}: {where!r} does not fit row {name}")
+            else:
+                case = ""
             values.setdefault(name, []).append(
-                (match["corner"], sample, value, unit, entry["netlist"].strip()))
+                (match["corner"], sample, value, unit, entry["netlist"].strip(), case))
     if not seen:
         raise TableError(f"{path}: no values")
     return values
@@ -127,6 +136,9 @@ def table_lines(row, entries, corners):
     if not entries:
         return [("no value in this run", "", "", "", "", "0", "")]
     netlist = ", ".join(sorted({entry[4] for entry in entries}))
+    if "statistic" in row:
+        return [(f"{entry[0]}, {entry[5]}", "", number(entry[2]), "", "", entry[5].split()[2], entry[4])
+                for corner in corners for entry in entries if entry[0] == corner]
     if "samples" not in row:
         by_corner = {entry[0]: entry[2] for entry in entries}
         count, _, _, least, greatest = statistics(list(by_corner.values()))

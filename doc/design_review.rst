@@ -158,7 +158,8 @@ those of ``signoff/needle_guard.toml``; results are those of the CI run named in
      - Minor
      - The pair runs deeper in weak inversion (4 x W 72 / L 4 a side, 1152 um2) with a 23:5 mirror:
        0.888 to 0.897, 0.875 to 0.880 and 0.864 to 0.865 of the drop at -40, 27 and 125 C over tt,
-       ss and ff (enbl_cmp threshold sweep). The gate takes LOOP_OK delayed by about 0.7 us, since
+       ss and ff (a development sweep of enbl_cmp with an ideal core at the nine process and temperature points,
+       not committed). The gate takes LOOP_OK delayed by about 0.7 us, since
        the end of the comparator's tail boost made DROP read high for about half a microsecond
        (doc/failures.rst). enbl_overdrive at least 7.1 mV in 90 samples; enbl_ramp10 at most 3.3%
        at the three corners and 2.9% in 30 ff_hot samples; enbl_ramp1ms_mismatch at most 5.4% in
@@ -190,10 +191,10 @@ those of ``signoff/needle_guard.toml``; results are those of the CI run named in
      - Serious
      - Measured, no change needed: the bench enblq steps 20 nA into V06 once the monitor has
        settled and reads V06's loaded constant from its response (every load on the node, the
-       string's real source resistance); ENBL_Q's delay after ENBL is 4.2, 5.2 and 3.4 of those
-       constants at tt, ss_cold and ff_hot (constants 0.55, 0.66 and 0.49 us; delays 2.35, 3.44
-       and 1.64 us; `signoff sim ... enblq`, one run a corner), about half the review's hand
-       estimate of 1.0 to 1.2 us; what makes the difference was not broken down.
+       string's real source resistance); ENBL_Q's delay after ENBL is 4.3, 5.3 and 3.3 of those
+       constants at tt, ss_cold and ff_hot (CI run of commit 24eeb70; constants about 0.55, 0.66
+       and 0.49 us in the first runs of the bench), about half the review's hand estimate of 1.0
+       to 1.2 us; what makes the difference was not broken down.
      - enblq_delay (own row, at least 3, every corner); function_tt, function (VCC off-on with
        VDD at 1.45 V)
    * - DR16

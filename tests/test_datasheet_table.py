@@ -128,3 +128,22 @@ def test_bad_input_fails(case, tmp_path):
 
 def test_about_text_carries_no_markup():
     assert datasheet_table.plain("|tap - final| of VCC_OK *x*") == r"\|tap - final\| of VCC\_OK \*x\*"
+
+
+def test_statistic_row_gives_its_one_figure(tmp_path):
+    # a row judged on the sigma of its samples has one line a corner, "tt, sigma of 30 samples"
+    text = (CASES / "datasheet_known.csv").read_text()
+    text += 'ota_offset_sigma,"tt, sigma of 30 samples",0.5064,mV,schematic\n'
+    (tmp_path / "values.csv").write_text(text)
+    rendered = datasheet_table.render(tmp_path / "values.csv", "test")
+    lines = lines_of(rendered, "ota_offset_sigma")
+    assert lines[0][2] == "tt, sigma of 30 samples"
+    assert lines[0][4] == "0.5064" and lines[0][7] == "30"
+
+
+def test_statistic_case_on_another_row_fails(tmp_path):
+    text = (CASES / "datasheet_known.csv").read_text()
+    text += 'tap_mismatch,"tt, sigma of 30 samples",0.007,V,schematic\n'
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.render(tmp_path / "values.csv", "test")

@@ -44,7 +44,7 @@ tail boost ends on it, latched until the bias or the hold returns.
 | port | direction | domain | meaning |
 |---|---|---|---|
 | VCC, VSS | supply | 3.3 V | monitor supply and its one ground |
-| VDD | input | 1.8 V | watched core rail; feeds div_vdd and the down-shifter only |
+| VDD | input | 1.8 V | watched core rail; feeds div_vdd, the down-shifters and vdd_por only |
 | V12, V10, V08, V06, V05, V04 | output | analog | taps; no DC load, up to 0.5 pF each |
 | ENBL | output | VCC | reference within 10% of final and the loop closed |
 | VCC_OK | output | VCC | VCC above its falling threshold (2.4 V), with hysteresis, once ENBL_Q is high |
@@ -66,64 +66,82 @@ under about 0.9 V, clamps supplied from VDD hold ENBL, ENBL_Q and the three VCC-
 
 ## Results
 
-The extracted figures come from the CI run named below (`.ci/run`, that is `make test`, on a clean
-clone of commit 71e3dfd, 2026-12-25, with an empty HOME), copied from its `build/signoff/needle_guard/spec/table.md`. In that run the
+The extracted figures come from the CI run of commit 24eeb70 (`.ci/run`, that is `make test`, on a
+clean clone with an empty HOME, 2026-12-26), copied from its `build/signoff/needle_guard/spec/table.md`. In that run the
 four drawn leaves are simulated from their extractions (capacitance only, `signoff extract`);
-tap_string, the dividers, the comparators and release, and the levels above (bg_core,
-needle_guard) stay schematic with their estimated wire loads, which is why signoff words each
-status "on the schematic". The schematic column is a separate run of the same netlists with
-`signoff sim ... --schematic --samples 0` (nominal corners only, no mismatch), from which the
-drawn leaves' wiring is absent. Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high
-resistors and capacitors) and ff_hot (ff, 3.6 V, 125 C, low); mismatch rows run 30 fixed-seed
-samples at each corner they name. "pending" means that the row is on `signoff/pending` with its
-reason; the run's verdict is SIGNOFF OPEN, which is not a sign-off.
+tap_string, the dividers, the comparators, release, the down-shifters, vdd_por and the levels above
+(bg_core, needle_guard) stay schematic with their estimated wire loads, which is why signoff words
+each status "on the schematic". The schematic column is a separate run of the same netlists with
+`signoff sim ... --schematic --samples 0` at commit 9a1fc63 (nominal corners only, no mismatch),
+from which the drawn leaves' wiring is absent; its sequence runs gave no value (the co-simulation's
+time reversals, since mended) and its restart runs were stopped, so those say "not run". Corners
+are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high resistors and capacitors) and ff_hot (ff,
+3.6 V, 125 C, low); mismatch rows run 30 fixed-seed samples at each corner they name. "pending"
+means that the row is on `signoff/pending` with its reason; the run's verdict is SIGNOFF OPEN,
+which is not a sign-off. logic_bench and the flow rows are the reset logic's, run once.
 
 | row | limit | schematic, nominal corners | extracted leaves: worst | where | status |
 |---|---|---|---|---|---|
 | tap | at least 1.128, at most 1.272 | 1.1975 V (ff_hot) | 1.1974 V | ff_hot | met on the schematic |
-| tap_mismatch | at least 1.128, at most 1.272 | not run | 1.1315 V | ff_hot sample 25 | met on the schematic |
-| tempco_box | at most 1.2 | 0.3265 % (tt) | 0.323 % | tt | met on the schematic |
-| drift | at most 40 | 19.789 ppm/C (tt) | 19.578 ppm/C | tt | met on the schematic (stretch) |
-| iq | at most 30 | 17.991 uA (tt) | 17.988 uA | tt | met on the schematic |
-| ramp10_settle | at most 10 | 4.455 us (tt) | 8.175 us | ss_cold | met on the schematic |
-| ramp10_release | at most 10 | 5.421 us (ss_cold) | 7.968 us | ss_cold | met on the schematic |
+| tap_mismatch | at least 1.128, at most 1.272 | not run | 1.1356 V | ff_hot sample 25 | met on the schematic |
+| tempco_box | at most 1.2 | 0.327 % (tt) | 0.3232 % | tt | met on the schematic |
+| drift | at most 40 | 19.816 ppm/C (tt) | 19.585 ppm/C | tt | met on the schematic (stretch) |
+| iq | at most 30 | 18 uA (tt) | 17.986 uA | tt | met on the schematic |
+| ramp10_settle | at most 10 | 4.974 us (ff_hot) | 7.982 us | ss_cold | met on the schematic |
+| ramp10_release | at most 10 | 6.786 us (ss_cold) | 9.104 us | ss_cold | met on the schematic |
 | ramp1ms_settle | at most 10 | 0 us (tt) | 0 us | tt | met on the schematic |
 | ramp1ms_release | at most 10 | 0 us (tt) | 0 us | tt | met on the schematic |
-| enbl_ramp10 | at most 10 | 18.299 % (ff_hot) | 10.334 % | ff_hot | missed on the schematic, pending |
-| enbl_ramp10_mismatch | at most 10 | not run | 12.71 % | ff_hot sample 14 | missed on the schematic, pending |
-| enbl_ramp1ms | at most 10 | 1.9382 % (tt) | 4.423 % | ss_cold | met on the schematic |
+| enbl_ramp10 | at most 10 | 7.8013 % (ff_hot) | 3.9383 % | tt | met on the schematic |
+| enbl_ramp10_mismatch | at most 10 | not run | 5.1996 % | tt sample 3 | met on the schematic |
+| enbl_ramp1ms | at most 10 | 3.3106 % (tt) | 3.2293 % | tt | met on the schematic |
 | enbl_ramp1ms_mismatch | at most 10 | not run |  % |  | not measured, pending |
-| startup | at most 10 | not run | 193.87 us | ff_hot sample 25 | missed on the schematic, pending |
-| vddok_fall | at least 1.38, at most 1.62 | 1.4751 V (ss_cold) | 1.4751 V | ss_cold | met on the schematic |
-| vddok_fall_mismatch | at least 1.38, at most 1.62 | not run | 1.3971 V | ff_hot sample 25 | met on the schematic |
-| vddok_delay | at most 2 | 1.065 us (ss_cold) | 1.065 us | ss_cold | met on the schematic |
-| glitch | at most 30 | 58.39 mV (ff_hot) | 82.33 mV | ff_hot | missed on the schematic (stretch) |
-| function_tt | at most 0 | 0  (tt) | 0  | tt | met on the schematic |
-| function | at most 0 | 3  (ff_hot) | 1  | ss_cold | missed on the schematic, pending |
-| loop_pm | at least 45 | 58.213 deg (tt) | 58.371 deg | tt | met on the schematic |
-| loop_gm | at least 10 | 14.722 dB (tt) | 13.493 dB | tt | met on the schematic |
-| model_tap | at most 5 | not run |  mV |  | not measured, pending |
-| logic_bench | at most 0 | not run |   |  | not measured, pending |
-| flow_setup | at least 0 | not run |  ns |  | not measured, pending |
-| flow_hold | at least 0 | not run |  ns |  | not measured, pending |
-| flow_drc | at most 0 | not run |   |  | not measured, pending |
-| ota_offset_sigma | at most 0.5 | not run |  mV |  | not measured, pending |
-| enbl_overdrive | at least 3 | not run | 9.8573 mV | ss_cold sample 30 | met on the schematic |
+| startup | at most 10 | not run | 193.44 us | ff_hot sample 25 | missed on the schematic, pending |
+| vddok_fall | at least 1.38, at most 1.62 | 1.4746 V (ss_cold) | 1.4751 V | ss_cold | met on the schematic |
+| vddok_fall_mismatch | at least 1.38, at most 1.62 | not run | 1.4061 V | ff_hot sample 25 | met on the schematic |
+| vddok_delay | at most 2 | 1.065 us (ss_cold) | 1.072 us | ss_cold | met on the schematic |
+| glitch | at most 30 | 64.77 mV (ff_hot) | 87.321 mV | ff_hot | missed on the schematic (stretch) |
+| function_tt | at most 0 | not run | 0  | tt | met on the schematic |
+| function | at most 0 | not run | 2  | ss_cold | missed on the schematic, pending |
+| loop_pm | at least 45 | 57.917 deg (tt) | 58.205 deg | tt | met on the schematic |
+| loop_gm | at least 10 | 14.321 dB (tt) | 13.228 dB | tt | met on the schematic |
+| model_tap | at most 5 | 1.4056 mV (tt) | 1.3206 mV | tt | met on the schematic |
+| logic_bench | at most 0 | not run | 0  | tt | met |
+| flow_setup | at least 0 | not run | 19.984 ns | tt | met |
+| flow_hold | at least 0 | not run | 0.1144 ns | tt | met |
+| flow_drc | at most 0 | not run | 0  | tt | met |
+| ota_offset_sigma | at most 0.5 | not run | 0.50641 mV | tt, sigma of 30 samples | missed on the schematic, pending |
+| enbl_overdrive | at least 3 | not run | 7.1 mV | ff_hot sample 25 | met on the schematic |
 | assist_leakage | at most 5 | 0.050777 nA (ff_hot) | 0.059638 nA | ff_hot | met on the schematic |
 | restart_mismatch | at most 0 | not run | 19  | ss_cold sample 12 | missed on the schematic, pending |
-| startup_overshoot | at most 5 | 13.873 % (ss_cold) | 11.583 % | ss_cold | missed on the schematic, pending |
-| startup_overshoot_mismatch | at most 5 | not run | 16.885 % | ss_cold sample 30 | missed on the schematic, pending |
+| enblq_delay | at least 3 | 3.615  (ff_hot) | 3.334  | ff_hot | met on the schematic |
+| startup_overshoot | at most 5 | 12.882 % (ss_cold) | 11.377 % | ss_cold | missed on the schematic, pending |
+| startup_overshoot_mismatch | at most 5 | not run | 16.355 % | ss_cold sample 30 | missed on the schematic, pending |
 | enbl_once | at least 1, at most 1 | 1  (tt) | 1  | tt | met on the schematic |
 | enbl_once_mismatch | at least 1, at most 1 | not run | 1  | tt sample 1 | met on the schematic |
 | rstn_once | at least 1, at most 1 | 1  (tt) | 1  | tt | met on the schematic |
 | rstn_once_mismatch | at least 1, at most 1 | not run | 1  | tt sample 1 | met on the schematic |
-| rstn_runt | at most 10 | 1.57 % (tt) | 0.41 % | tt | met on the schematic |
-| rstn_runt_mismatch | at most 10 | not run | 1.97 % | tt sample 23 | met on the schematic |
-| line_2v7 | at most 0.5 | 0.0391 % (ff_hot) | 0.043 % | ff_hot | met on the schematic |
-| line_2v7_mismatch | at most 0.5 | not run | 5.0223 % | ff_hot sample 25 | missed on the schematic, pending |
+| rstn_runt | at most 10 | 1.25 % (ff_hot) | 0.97 % | tt | met on the schematic |
+| rstn_runt_mismatch | at most 10 | not run | 1.98 % | tt sample 5 | met on the schematic |
+| line_2v7 | at most 0.5 | 0.0391 % (ff_hot) | 0.0434 % | ff_hot | met on the schematic |
+| line_2v7_mismatch | at most 0.5 | not run | 4.9092 % | ff_hot sample 25 | missed on the schematic, pending |
 | vccok_fall | at least 2.208, at most 2.592 | 2.3889 V (ss_cold) | 2.3889 V | ss_cold | met on the schematic |
-| vccok_hysteresis | at least 25, at most 75 | 37.986 mV (ss_cold) | 38.104 mV | ss_cold | met on the schematic |
-| vddok_hysteresis | at least 15, at most 45 | 33.202 mV (ff_hot) | 33.289 mV | ff_hot | met on the schematic |
+| vccok_hysteresis | at least 25, at most 75 | 38.06 mV (ss_cold) | 38.184 mV | ss_cold | met on the schematic |
+| vddok_hysteresis | at least 15, at most 45 | 33.22 mV (ff_hot) | 33.332 mV | ff_hot | met on the schematic |
+
+The model's sigmas against the 30-sample runs and against one 200-sample run of ramp10 and
+vddok_ramp at ss_cold and ff_hot (`make mc`, outside CI, commit 2294534, 2026-12-25 23:14 to
+2026-12-26 00:01, 10,781 CPU seconds):
+
+| sigma | model | 30 samples (CI, 24eeb70) | 200 samples (make mc) |
+|---|---|---|---|
+| V12, ss_cold | 5.62 mV | 6.79 mV | 6.31 mV |
+| V12, ff_hot | 5.52 mV | 13.8 mV (one sample at 1.1356 V) | 9.12 mV |
+| VDD_OK falling, ss_cold | 7.51 mV | 8.83 mV | 8.35 mV |
+| VDD_OK falling, ff_hot | 7.30 mV | 17.3 mV (one sample at 1.406 V) | 11.7 mV |
+
+The model's figures, its jitter estimate (3.5 ns on the 10 us ramp, 261 ns on the 1 ms ramp at tt)
+and the tap box with the kit's resistor temperature coefficient restored (1.04%) are in the
+datasheet, `doc/datasheet.rst`.
 
 The drawn cells, each with its own configuration in `signoff/` (kind analog, the three corners,
 one row on the block alone), in the same CI run:
@@ -138,12 +156,13 @@ one row on the block alone), in the same CI run:
 The bg_res configuration also holds the layout fault `tests/faults/bg_res_link_on_neighbour.patch`
 (a series link landing on the neighbouring strip's head), which its LVS catches.
 
-![Power-up on a 10 us VCC ramp at tt](doc/plots/powerup_tt.png)
+![Power-up on a 10 us VCC ramp at the three corners](doc/plots/powerup_corners.png)
 
-The power-up plot is the output of `make` (ramp10 at tt, drawn core) at commit 71e3dfd:
-ENBL and RST_N each rise once, and the tap overshoots 8% after the hold lets go of X, which is
-still open (doc/failures.rst). The corner crossings are in `doc/crossings.rst`, the design
-review's table in `doc/design_review.rst`, and the layouts in `doc/plots/`.
+The power-up plot is the output of `make plots` (ramp10 at tt, ss_cold and ff_hot, drawn core) at
+commit 24eeb70: ENBL and RST_N each rise once, and the tap overshoots 7 to 11% after the hold lets
+go of X, which is still open (doc/failures.rst). `make` alone writes the tt panel to
+build/powerup.png. The corner crossings are in `doc/crossings.rst`, the design review's table in
+`doc/design_review.rst`, the datasheet in `doc/datasheet.rst`, and the layouts in `doc/plots/`.
 
 ![bg_pnp](doc/plots/bg_pnp.png) ![bg_start](doc/plots/bg_start.png)
 
@@ -156,22 +175,23 @@ the list in `signoff/pending`.
 
 ```
 make          # the whole monitor at typical on a 10 us VCC ramp; writes build/powerup.png
-make test     # the CI: sizing tables, pytest, then signoff run on signoff/needle_guard.toml
+make test     # the CI: layouts, sizing tables, pytest, then signoff run on every configuration
 ```
 
 `.ci/run` installs what the tests need (pinned pytest, matplotlib and gdstk, make and rsync) and
 then runs `make test`: the layouts, the sizing tables, pytest, and `signoff run` on every
-configuration in `signoff/` (the whole monitor, then each drawn cell). On this machine (8 cores) that run
-took 1427 s in all, 23.8 minutes, of which `make test` took 1425 s; its processes used 10,592 CPU
-seconds (`time .ci/run`: 176.5 minutes user, 2.1 system), nearly all of it ngspice, so a 2-core
-machine needs about 90 minutes. The same CI on commit 7c077e6, whose changes since 71e3dfd are
-the documents, the pending list and the layout scripts' write step, ended SIGNOFF OPEN in 1315 s
-with the same figures. The largest shares are the restart bench (90 runs with
-`trtol=1`, about 40%), ramp1ms (93 runs, about 15%) and ramp10, vddok_ramp and enbl_od (90 to 93
-runs each, about 10% each); the 3.9 ms sequence runs at the three corners only.
+configuration in `signoff/` (the whole monitor, then each drawn cell). On this machine (8 cores)
+the run of commit 24eeb70 took 1757 s in all, 29.3 minutes, of which `make test` took 1756 s; its
+processes used 13,258 CPU seconds (`time .ci/run`: 218.3 minutes user, 2.6 system), nearly all of
+it ngspice, so a 2-core machine needs about 110 minutes. The sequence (3.9 ms with por_seq
+co-simulated from a 500 kHz clock, three corners) is the longest single run, about 14 minutes, and
+starts about 11 minutes into the run; the restart bench (90 runs) and the 30-sample ramp benches
+take most of the rest.
 
 `make crossings` runs each block's shortest bench at the corner crossings (outside CI) and writes
 `doc/crossings.rst`; `make layout` writes `build/gds/CELL.gds` for the four drawn cells.
+`make plots` runs ramp10 at the three corners and tempco at tt and writes the datasheet's plots and
+`doc/datasheet_table.rst` from a sign-off run's values; `make mc` makes the 200-sample run above.
 `make logic` runs the reset logic's Icarus benches (`bench/logic.py`, about 20 s) and `make flow`
 its stock OpenROAD flow on sky130hd with the timing at both corners (`bench/flow.py`, 60 s wall
 and 74 s CPU on this machine with `NUM_CORES=2`); signoff runs both as the benches logic and flow.
