@@ -155,6 +155,7 @@ Revised start-up, development runs on ramp10
      fifth device's drain cannot rise above TAIL, the inverter sat half on at ff_hot, the pre-charge
      stayed on and jammed the pair in triode with OUT12 at 1.10 V for good. Fix: the drain is read
      by an NMOS against half a bias unit.
+
    Result (ramp10 with the signoff measurement, schematic): overshoot 4.3% at tt; ENBL rises once
    and RST_N once with no runt at tt; enbl_ramp10 6.2% tt, 4.1% ss_cold, 16.4% ff_hot (29.5% in
    the first cut). At ff_hot the ENBL threshold of 0.81 of the regulated drop lets ENBL rise while
