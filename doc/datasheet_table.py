@@ -82,13 +82,13 @@ def read_values(path, rows, corners):
             if statistic is not None:
                 if statistic != rows[name].get("statistic"):
                     raise TableError(f"{path}:{number}: {where!r} does not fit row {name}")
-                case = f"{statistic} of {match['count']} samples"
+                case, count = f"{statistic} of {match['count']} samples", match["count"]
             elif (sample is None) == ("samples" in rows[name]) or "statistic" in rows[name]:
                 raise TableError(f"{path}:{number}: {where!r} does not fit row {name}")
             else:
-                case = ""
+                case, count = "", None
             values.setdefault(name, []).append(
-                (match["corner"], sample, value, unit, entry["netlist"].strip(), case))
+                (match["corner"], sample, value, unit, entry["netlist"].strip(), case, count))
     if not seen:
         raise TableError(f"{path}: no values")
     return values
@@ -137,7 +137,7 @@ def table_lines(row, entries, corners):
         return [("no value in this run", "", "", "", "", "0", "")]
     netlist = ", ".join(sorted({entry[4] for entry in entries}))
     if "statistic" in row:
-        return [(f"{entry[0]}, {entry[5]}", "", number(entry[2]), "", "", entry[5].split()[2], entry[4])
+        return [(f"{entry[0]}, {entry[5]}", "", number(entry[2]), "", "", entry[6], entry[4])
                 for corner in corners for entry in entries if entry[0] == corner]
     if "samples" not in row:
         by_corner = {entry[0]: entry[2] for entry in entries}
