@@ -32,6 +32,8 @@ cl_enbl enbl 0 20f
 vadd lv2_shifted lv2 pwl(0 0 40u 0 240u 40m)
 
 .control
+* one thread a run: CI runs one ngspice a core
+set num_threads=1
 save v(vcc) v(enbl) v(lv2_shifted) v(lv2)
 * every node starts discharged, as VCC at 0 V means; an operating point there can
 * converge to a false state through the kit's poly resistor model

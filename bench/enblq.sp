@@ -52,6 +52,8 @@ cl_vdd_por vdd_por 0 20f
 iv06_step 0 v06 pwl(0 0 45u 0 45.01u 20n)
 
 .control
+* one thread a run: CI runs one ngspice a core
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vcc_src) v(vcc) v(v06) v(enbl) v(xdut.xrelease.enbl_q)

@@ -62,6 +62,8 @@ cw_enbl ENBL 0 30f
 .nodeset v(OUT12)=1.23 v(AMP)=1.23 v(LV1)=0.68 v(LV2)=0.68 v(LV3)=0.76 v(VBP)={vdd-1.2} v(VBN)=0.78 v(VBT)={vdd-1.0} v(LOOP_OK)={vdd} v(HOLD)=0 v(TAIL)=1.65
 
 .control
+* one thread a run: CI runs one ngspice a core
+set num_threads=1
 save v(OUT12) v(AMP) v(LV1) v(LV2) v(LOOP_OK) v(VCC) i(vinject)
 op
 let offset_mv = 1000*(v(LV1) - v(LV2))

@@ -46,6 +46,8 @@ cl_vdd_ok_1v8 vdd_ok_1v8 0 20f
 cl_vdd_por vdd_por 0 20f
 
 .control
+* one thread a run: CI runs one ngspice a core
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vcc_src) v(vcc) v(v12) v(enbl) v(rst_n)

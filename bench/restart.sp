@@ -63,6 +63,8 @@ cl_vdd_por vdd_por 0 20f
 .option rshunt=1e12
 
 .control
+* one thread a run: CI runs one ngspice a core
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(v12) v(v10) v(v08) v(v06) v(v05) v(v04)

@@ -30,6 +30,8 @@ ctap05 V05 0 0.5p
 ctap04 V04 0 0.5p
 
 .control
+* one thread a run: CI runs one ngspice a core
+set num_threads=1
 save v(LOOP_OK) v(VCC) i(vprobe_lv2) i(vprobe_lv3)
 * every node starts discharged, as VCC at 0 V means; an operating point there can
 * converge to a false state through the kit's poly resistor model

@@ -52,6 +52,8 @@ cl_vdd_por vdd_por 0 20f
 .option trtol=1
 
 .control
+* one thread a run: CI runs one ngspice a core
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * VDD at 2 mV/us through both trips from 45 us, then VCC likewise from 310 us; the slow

@@ -48,13 +48,17 @@ cl_vdd_ok_1v8 vdd_ok_1v8 0 20f
 cl_vdd_por vdd_por 0 20f
 
 .control
+* one thread a run: CI runs one ngspice a core
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * VDD falls at 10 mV/us from 40 us
 save v(vcc) v(vdd) v(vdd_ok)
 * every node starts discharged, as VCC at 0 V means; an operating point there can
 * converge to a false state through the kit's poly resistor model
-tran 10n 105u 0 0.1u uic
+* largest step 0.2 us: against 0.1 us the trip level moved by at most 0.06% at tt, ss_cold and ff_hot
+* (doc/failures.rst, Time steps of the whole-monitor decks)
+tran 10n 105u 0 0.2u uic
 wrdata vddok_ramp.txt v(vcc) v(vdd) v(vdd_ok)
 .endc
 

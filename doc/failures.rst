@@ -123,7 +123,19 @@ Tap falls with VCC in one ff_hot sample
    core's nodes saved: LV2 - LV1 moves from 0 to -4 mV as VCC rises, while the OTA's internal nodes X
    and XD rise by 0.13 and 0.15 V. Likely, not yet shown by a run: the second stage's PMOS load
    current grows with its drain voltage and the first stage's gain at ff_hot is too low to hold
-   the input. Open.
+   the input. Open then.
+
+   Later cause, from ff_hot sample 25 of the CI run of commit 24eeb70 (startup 193 us, line 4.9%),
+   rerun on the drawn core with the OTA's nodes saved (development copy of its ramp1ms deck with
+   signoff's simulator settings): TAIL sat at 1.34 V and the mirror's XD rose from 1.14 to 1.26 V as
+   VCC went from 2.0 to 3.6 V, since the bias current grows with VCC (VCC - VBP rose 11 mV, about 25%
+   in weak inversion, and the mirror's drop across its degeneration rose 29%); the pair's XD side
+   was left with 0.09 V across it, out of saturation, and LV2 - LV1 drifted by -5 mV. Fix: the
+   pair's wells at VCC instead of TAIL. The body effect lifts TAIL to 1.44 to 1.82 V, 0.34 to
+   0.57 V above XD, and the wells' capacitance moves off TAIL. Run: signoff sim of ramp1ms at ff_hot
+   with 30 samples on the mended core: startup 0 us in every sample, line_2v7_mismatch at most
+   0.14%; ramp10 at the three corners: overshoot 5.0% (tt), 8.1% (ss_cold), 6.3% (ff_hot), against
+   6.9, 11.4 and 9.4% before.
 
 Revised start-up, development runs on ramp10
    The runs below used a development ramp10 deck with the core's nodes and device currents saved,
