@@ -37,7 +37,9 @@ set num_threads=1
 save v(vcc) v(enbl) v(lv2_shifted) v(lv2)
 * every node starts discharged, as VCC at 0 V means; an operating point there can
 * converge to a false state through the kit's poly resistor model
-tran 20n 240u 0 0.2u uic
+* largest step 0.4 us: against 0.2 us the overdrive moved by at most 0.33% (first sample at tt, ss_cold
+* and ff_hot), and 0.8 us against 0.4 us by 0.6%; 0.4 us keeps the last high point within 0.08 mV
+tran 20n 240u 0 0.4u uic
 
 * find the added voltage at the last moment ENBL was high, once the ramp has started
 let half = v(vcc)[length(v(vcc)) - 1] / 2

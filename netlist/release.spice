@@ -76,12 +76,22 @@ xrs2 RS VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 
 * VCC-absent clamp, on VDD
 * after a fast switch-off every VCC output keeps about 0.45 V through its PMOS drain junction, and a gate fed
-* from such a node follows VCC up on the next ramp; CLR is VDD while VCC is under about 0.9 V and grounds
-* ENBL, the delay node and the outputs, so the next ramp starts from zero
-* VCC reaches only gates here, so nothing flows from VDD into VCC, and with VCC up CLR draws no current
-* weak 0.42/2 sense against a 1/0.5 pull-up moves the fall of CLR up to about one nfet Vth of VCC
+* from such a node follows VCC up on the next ramp; with VCC held at 0.5 to 1.0 V at ss_cold the comparators
+* run outside their supply range while VBP, pulled under VSS by the drop, still biases them, and the flags
+* rose to VCC in half the restart samples (doc/failures.rst); CLR is VDD while VCC is under the threshold
+* of xvn plus that of a core-oxide diode under it (1.28 V at ff 125 C to 1.76 V at ss -40 C in a DC sweep of
+* this block, 1.53 V at tt; about 1 V under the 2.7 V at which a release may come) and grounds ENBL, the delay node and the outputs, so the flags stay
+* low and the next ramp starts from zero
+* VCC reaches only gates here, so nothing flows from VDD into VCC
+* xvp lifts CLR at once while VCC is under about 0.8 V; the weak pull-up holds it above that
 xvp CLR VCC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvn CLR VCC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvw1 CLR VSS VW VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; two 0.42/20 in series: 0.10 to 0.15 uA from VDD with VCC at 2.7 V (same sweep)
+xvw2 VW VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the pull-down conducts once VCC passes the threshold of xvn plus the diode xvd under it; microamps at 2.7 V
+* two thick-oxide thresholds (2.3 to 2.5 V at ss_cold) left RST_N held at 2.7 V in two ss_cold samples
+xvn CLR VCC VS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* core-oxide diode: VS stays under 1 V, within the device's 1.8 V
+xvd VS VS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * smallest nfets: with VDD on the gate each sinks microamps, ample for 50 fF; off, 60 pA at ff_hot
 xce ENBL CLR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcc CD CLR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -109,5 +119,7 @@ cw17 BS VSS 5f
 cw18 RS VSS 5f
 cw19 QS VSS 5f
 cw20 CLR VSS 10f
+cw21 VW VSS 5f
+cw22 VS VSS 5f
 
 .ends release
