@@ -56,7 +56,7 @@ cl_vdd_por vdd_por 0 20f
 
 * a tight truncation-error control keeps ngspice's Newton steps out of res_xhigh_po's negative-resistance
 * branch (hundreds of volts across a strip) at the start-up's fast edges (false solutions at ss_cold)
-* EXPERIMENT no trtol
+.option trtol=1
 * 1 TOhm from every node to VSS (1 pA/V, far under any current the checks read): in ss_cold sample 23
 * of the restart bench the solver stalled for over 30 minutes at 107 us, as LOOP_OK came up after the
 * restart from 0.5 V, with steps cut again and again, and finished in 34 s with it (doc/failures.rst)

@@ -130,12 +130,27 @@ Tap falls with VCC in one ff_hot sample
    signoff's simulator settings): TAIL sat at 1.34 V and the mirror's XD rose from 1.14 to 1.26 V as
    VCC went from 2.0 to 3.6 V, since the bias current grows with VCC (VCC - VBP rose 11 mV, about 25%
    in weak inversion, and the mirror's drop across its degeneration rose 29%); the pair's XD side
-   was left with 0.09 V across it, out of saturation, and LV2 - LV1 drifted by -5 mV. Fix: the
-   pair's wells at VCC instead of TAIL. The body effect lifts TAIL to 1.44 to 1.82 V, 0.34 to
-   0.57 V above XD, and the wells' capacitance moves off TAIL. Run: signoff sim of ramp1ms at ff_hot
-   with 30 samples on the mended core: startup 0 us in every sample, line_2v7_mismatch at most
-   0.14%; ramp10 at the three corners: overshoot 5.0% (tt), 8.1% (ss_cold), 6.3% (ff_hot), against
-   6.9, 11.4 and 9.4% before.
+   was left with 0.09 V across it, out of saturation, and LV2 - LV1 drifted by -5 mV.
+
+   - Attempt 1, not kept: the pair's wells at VCC instead of TAIL. The body effect lifted TAIL 0.34 to
+     0.57 V above XD and ramp1ms at ff_hot with 30 samples gave startup 0 us and line_2v7_mismatch at
+     most 0.14%, but the wells' gate capacitance then couples VCC into LV1 and LV2: the glitch figure
+     rose from 87 to 138 mV at ff_hot (signoff sim of glitch), and on the 10 us ramp from VCC held at
+     1.5 V at ff_hot the tap dipped 9%, V06 with it, so VCC_OK rose at VCC = 2.37 V (restart, ff_hot
+     sample 1, development run).
+   - Attempt 2, not kept: the mirror's degeneration cut from 250 to 150 kOhm (XD about 90 mV lower),
+     with the second stage, its hold replica and the LOOP_OK sense widened (W 3 to 6, 0.75 to 1.5) so
+     that X follows XD down. In sample 25 (development copy of its ramp1ms deck, the earlier
+     extraction with these sizes typed in) XD sat 0.27 V under TAIL at 3.6 V and the tap moved 0.12%
+     from 2.7 to 3.6 V, but ramp10 on the drawn and extracted amplifier (signoff sim, nominal corners)
+     overshot 12.3, 11.2 and 13.3% at tt, ss_cold and ff_hot, and the ENBL error at tt was 11.4%.
+   - Attempt 3, kept: the pair's fingers from W/L 50/8 to 25/16, the same area, which lifts the pair's
+     VSG by about n VT ln 4. ramp1ms at ff_hot with 30 samples on the drawn amplifier (signoff sim):
+     startup 0 us in every sample, line_2v7_mismatch at most 0.43%, enbl_ramp1ms_mismatch at most 7.7%.
+     Its costs, from signoff sim runs at the nominal corners: ramp10 overshoot 8.6, 12.0 and 9.2% at tt,
+     ss_cold and ff_hot (6.9, 11.4 and 9.4% before), ramp10_release at ss_cold 9.24 us (8.0 before), and
+     the ota_offset sigma over 30 tt samples 0.59 mV (0.51 before), the pair now nearer moderate
+     inversion.
 
 Revised start-up, development runs on ramp10
    The runs below used a development ramp10 deck with the core's nodes and device currents saved,
@@ -302,6 +317,21 @@ enbl_cmp current read as 1.32 uA
    Symptom: enbl_cmp over its 1 uA budget (threshold deck, tt). Cause: the deck counted the bias
    stand-in's 0.25 uA twice; the block drew 0.82 uA. Fix: the stand-in got a supply of its own, and the
    second stage's bias copy was cut from four units to two (0.69 uA at tt, 0.92 uA at ff_hot).
+
+Flags high with VCC held at 0.5 or 1.0 V
+   Symptom: RST_N, VCC_OK and VDD_OK rose to VCC at 42 or 138 us, as VCC settled at 0.5 or 1.0 V, in 15
+   of 30 ss_cold samples of the restart bench run without ``.option trtol=1`` (signoff sim of restart at
+   ss_cold, development settings, bg_ota with its pair's wells at VCC, since undone); with trtol=1 they stayed low, and with trtol=3 at a 0.25 us step
+   they rose again in ss_cold sample 22 (development runs of that sample). Cause, from that sample with
+   the release's nodes saved: the fast drop pulls VBP 0.17 V under VSS, so every bias unit stays on at
+   VCC = 1.0 V, while the brown-out comparator's pair sits under its threshold; its output resolved
+   high in one step of the solver, and the old clamp (CLR, VDD while VCC is under one nfet threshold)
+   was off at 1.0 V at -40 C. The flags' state at such a VCC was decided by the solver, not by the
+   circuit. Fix: CLR held until VCC passes a thick-oxide nfet threshold plus a core-oxide diode (1.28
+   V at ff 125 C to 1.76 V at ss -40 C, DC sweep of the block), with a weak pull-up from VDD (0.10 to
+   0.15 uA); the same 30 samples then show no flag above VSS with VCC under 2.4 V. A first cut with two
+   thick-oxide thresholds (2.3 to 2.5 V at ss_cold) held RST_N low for good in ss_cold samples 9
+   and 21, where VCC ends at 2.7 V.
 
 ENBL_Q delay node jumps on a short ENBL dip
    Symptom: after a 0.19 us dip of LOOP_OK, RST_N released 1.68 us after ENBL rose again, with the tap

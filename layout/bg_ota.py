@@ -70,7 +70,7 @@ BLOCKS = {
          "pps_1", "pps_2", "ppcs_2", "pnor_a", "pnor_b", "pnor_c", "pinv_1", "pinv_2"],
         ["peb_a", "peb_b", "peb_c", "pebq_a", "pebq_b"],
     ],
-    # one 50 um finger a device, as simulated: the kit's mismatch is per finger
+    # one finger a device, as simulated: the kit's mismatch is per finger
     # common centroid N P P N P N N P
     "pair": [
         ["pin_na", "pin_pa", "pin_pb", "pin_nb", "pin_pc", "pin_nc", "pin_nd", "pin_pd"],
@@ -85,7 +85,7 @@ BLOCKS = {
            "ninv_2", "neb_a", "neb_b", "neb_c", "nebq_a", "nebq_b"],
     ],
 }
-WELL = {"pmos": "VCC", "pair": "VCC", "nmos": "VSS"}
+WELL = {"pmos": "VCC", "pair": "TAIL", "nmos": "VSS"}
 
 # Resistors: strips left to right, (device, segment); segments of one device are equal and
 # in series, linked in pairs at the top heads. The mirror's two degeneration resistors
@@ -260,10 +260,6 @@ class Layout:
             # a tap strip under every row keeps each diffusion within 15 um of a tap
             self.strips.append((name, strip_top - 0.34, strip_top))
             ch_top = strip_top - 0.34 - 0.2
-            if WELL[name] not in {net for _, _, net in pins}:
-                # a row with no device on its well's net (the pair, wells at VCC): a pin on the
-                # ring's left side gives that net a track, so the ring is tied through its via
-                pins.append((x0 + RING_W / 2, ch_top, WELL[name]))
             self.channels.append({"pins": pins, "top": ch_top, "block": name})
             chans.append(len(self.channels) - 1)
             y = self.route_channel(len(self.channels) - 1)
