@@ -248,6 +248,16 @@ Time steps of the whole-monitor decks
    moved the ENBL error from 3.843 to 4.060% (5.6%) and the overshoot from 8.07 to 8.28% (2.6%),
    so its step does not meet the 1% rule; it stays at 50 ns for CI time and is listed as open.
 
+   Later checks (development copies of the CI decks of commit 24eeb70 with signoff's simulator
+   settings, nominal tt, ss_cold and ff_hot unless named): vddok_ramp at 0.2 us against 0.1 us moved
+   the trip level by at most 0.06%, so it now runs at 0.2 us; enbl_od at 0.4 us against 0.2 us moved the
+   overdrive by at most 0.33% (first sample of each corner), so it now runs at 0.4 us; ramp1ms at 1 us
+   against 0.5 us moved the ENBL error from 0.04 to 0.61% at ff_hot, so it stays at 0.5 us. The restart
+   deck without ``.option trtol=1`` ran in 20 s instead of 65 s, but against 0.25 us its latest
+   release moved 4.8% at tt, and in one of 195 development runs without the option (ss_cold sample
+   18, bg_ota with its wells at VCC, since undone) V12 went to -177 V at 203 us, the false solution
+   of FC3; the option stays in the restart, sequence and vccok decks.
+
 Comparators, dividers and release
 ---------------------------------
 
