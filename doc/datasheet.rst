@@ -105,8 +105,9 @@ Pins
      - high from the moment VDD can drive logic until an RC on VDD has charged (about 6 us at tt)
 
 ENBL_Q is internal: ENBL delayed by about 2 us on its rise and cleared at once on its fall. While
-VCC is under about 0.9 V, clamps supplied from VDD hold ENBL, ENBL_Q and the three VCC-domain
-outputs low, so every output is low ("not OK") whenever its own circuit cannot decide.
+VCC is under 1.3 to 1.8 V (ff at 125 C to ss at -40 C, a DC sweep of the release block), clamps
+supplied from VDD hold ENBL, ENBL_Q and the three VCC-domain outputs low, so every output is low
+("not OK") whenever its own circuit cannot decide; they draw 0.10 to 0.15 uA from VDD while VCC is up.
 
 Operating conditions
 --------------------

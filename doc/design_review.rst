@@ -134,6 +134,12 @@ those of ``signoff/needle_guard.toml``; results are those of the CI run named in
      - In one ff_hot sample the tap fell 44 mV as VCC rose from 1.8 to 3.6 V.
      - Serious
      - The own row holds the tap at VCC = 2.7 V within 0.5% of its final value on the 1 ms ramp.
+       Cause, from ff_hot sample 25 of the CI run of commit 24eeb70: the bias current grows with
+       VCC and the mirror's XD rose to within 0.09 V of TAIL, so the pair's XD side left saturation.
+       Fix, the third of three attempts (doc/failures.rst): the pair's fingers from W/L 50/8 to 25/16
+       at the same area, which lifts TAIL by about n VT ln 4; wells at VCC (PSRR lost: glitch 138 mV
+       at ff_hot) and a smaller mirror degeneration (overshoot 11 to 13%) were not kept. Cost: the
+       offset sigma of the ota_offset bench rose from 0.51 to 0.59 mV (open, signoff/pending).
      - line_2v7, line_2v7_mismatch, startup
    * - FC3
      - Mismatch samples ended in non-physical states (nodes at hundreds of volts, taps above VCC).
@@ -143,7 +149,11 @@ those of ``signoff/needle_guard.toml``; results are those of the CI run named in
        starts in one large time step in which the nulling resistor's node XZ goes to -1347 V, where
        res_xhigh_po's voltage coefficient makes its body resistance negative. The long whole-monitor
        decks run with ``trtol=1``, which keeps the steps small at the start-up's edges
-       (doc/failures.rst).
+       (doc/failures.rst). Without it the restart deck runs three times faster, but one of 195
+       development runs gave V12 at -177 V, so the option stays; the circuit has no mend for the
+       model's region, since the poly nodes carry no junction. With VCC held at 0.5 to 1.0 V the flags'
+       state had been left to the solver (they rose in 15 of 30 ss_cold samples without the
+       option); the release's clamp now holds them low up to 1.3 to 1.8 V of VCC.
      - restart_mismatch and the mismatch rows of ramp1ms giving a value in every sample
    * - FC4
      - The 30 sequence samples took a third of CI's simulation time.

@@ -240,6 +240,30 @@ Overshoot above 5% after the hold lets go of X
    recovery (1.2 uA of tail, about 7 pF on LV2 with the ENBL comparator's gates) overshoots by the
    same amount. Open; three attempts are recorded above and under Revised start-up.
 
+ENBL comparator's tail boost kicks LV2 when LOOP_OK moves
+   Symptom: after the restart from VCC held at 1.0 V at ss_cold the release came 16 us after the
+   crossing: LOOP_OK rose, fell 4 us later and rose again, and ENBL with it (development restart deck,
+   nominal ss_cold, bg_ota with its pair's wells at VCC, core nodes saved). Cause, from the same run:
+   each LOOP_OK edge switches enbl_cmp's tail boost (3 to 15 uA through a 1/8 PMOS), TAIL moves by
+   about 0.1 V and the pair's gate-to-well capacitance, about 2 pF a side, moves LV2 by 50 mV, so the
+   tap jumps 5%, X leaves LOOP_OK's window and the boost switches again. On ramp10 at ss_cold the
+   boost's end at LOOP_OK dips the tap from 1.249 to 1.181 V. Two attempts, neither kept (development
+   copies of the signoff decks, ramp10 at the nominal corners and the restart at ss_cold, nominal and
+   sample 3):
+
+   - A boost of four bias units (1 uA) in place of the 1/8 PMOS: overshoot 2.6% at ff_hot (6.3%
+     before) but the release at ss_cold went from 7.2 to 15.0 us and at tt from 5.7 to 9.4 us, the
+     pair's wells charging too slowly.
+   - The boost also ended once a small fifth device of the pair conducts (read by an NMOS diode and
+     eight copies against half a bias unit), so that it ends while the core is still held: on the
+     current amplifier overshoot 1.3% at ff_hot, 7.4% at tt and 10.2% at ss_cold (9.2, 8.6 and 12.0%
+     before), but the ENBL error rose to 6.9% at tt and the restart from 1.0 V at ss_cold released
+     16.3 and 19.9 us after the crossing (12.0 and 14.7 us before).
+
+   Open; the ss_cold overshoot comes mostly from the bias generator, whose current stays above its
+   running value for several microseconds after the kick while X is held (VCC - VBP 1.32 V against
+   1.30 V final on ramp10 at ss_cold), so the held second stage passes the excess into the core.
+
 Time steps of the whole-monitor decks
    Each long deck was run at tt with its largest time step and with half of it (development copies,
    one run each, drawn core): restart (0.5 us against 0.25 us) moved its latest release from 6.092 to

@@ -62,7 +62,8 @@ flags FLAG_VCC, FLAG_VDD and FLAG_REF, which only an unplanned loss sets (a plan
 VCC_EN low first, sets nothing).
 
 ENBL_Q is ENBL delayed by about 2 us on its rise and cleared at once on its fall. While VCC is
-under about 0.9 V, clamps supplied from VDD hold ENBL, ENBL_Q and the three VCC-domain outputs low.
+under 1.3 to 1.8 V (ff at 125 C to ss at -40 C), clamps supplied from VDD hold ENBL, ENBL_Q and the
+three VCC-domain outputs low.
 
 ## Results
 
