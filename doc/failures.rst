@@ -245,7 +245,7 @@ ENBL comparator's tail boost kicks LV2 when LOOP_OK moves
    crossing: LOOP_OK rose, fell 4 us later and rose again, and ENBL with it (development restart deck,
    nominal ss_cold, bg_ota with its pair's wells at VCC, core nodes saved). Cause, from the same run:
    each LOOP_OK edge switches enbl_cmp's tail boost (3 to 15 uA through a 1/8 PMOS), TAIL moves by
-   about 0.1 V and the pair's gate-to-well capacitance, about 2 pF a side, moves LV2 by 50 mV, so the
+   about 0.1 V and the pair's gate-to-well capacitance (an estimated 2 pF a side) moves LV2 by 50 mV, so the
    tap jumps 5%, X leaves LOOP_OK's window and the boost switches again. On ramp10 at ss_cold the
    boost's end at LOOP_OK dips the tap from 1.249 to 1.181 V. Two attempts, neither kept (development
    copies of the signoff decks, ramp10 at the nominal corners and the restart at ss_cold, nominal and
