@@ -136,10 +136,10 @@ those of ``signoff/needle_guard.toml``; results are those of the CI run named in
      - The own row holds the tap at VCC = 2.7 V within 0.5% of its final value on the 1 ms ramp.
        Cause, from ff_hot sample 25 of the CI run of commit 24eeb70: the bias current grows with
        VCC and the mirror's XD rose to within 0.09 V of TAIL, so the pair's XD side left saturation.
-       Fix, the third of three attempts (doc/failures.rst): the pair's fingers from W/L 50/8 to 25/16
-       at the same area, which lifts TAIL by about n VT ln 4; wells at VCC (PSRR lost: glitch 138 mV
-       at ff_hot) and a smaller mirror degeneration (overshoot 11 to 13%) were not kept. Cost: the
-       offset sigma of the ota_offset bench rose from 0.51 to 0.59 mV (open, signoff/pending).
+       Three attempts, none kept (doc/failures.rst): the pair's wells at VCC (PSRR lost: glitch
+       138 mV at ff_hot, tap dip 9% on a restart ramp), a smaller mirror degeneration (overshoot 11
+       to 13%), and the pair's fingers at a quarter of their W/L (startup and line met, but another
+       ss_cold sample starved, offset sigma 0.59 mV). Open, signoff/pending.
      - line_2v7, line_2v7_mismatch, startup
    * - FC3
      - Mismatch samples ended in non-physical states (nodes at hundreds of volts, taps above VCC).

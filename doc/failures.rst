@@ -144,13 +144,21 @@ Tap falls with VCC in one ff_hot sample
      extraction with these sizes typed in) XD sat 0.27 V under TAIL at 3.6 V and the tap moved 0.12%
      from 2.7 to 3.6 V, but ramp10 on the drawn and extracted amplifier (signoff sim, nominal corners)
      overshot 12.3, 11.2 and 13.3% at tt, ss_cold and ff_hot, and the ENBL error at tt was 11.4%.
-   - Attempt 3, kept: the pair's fingers from W/L 50/8 to 25/16, the same area, which lifts the pair's
-     VSG by about n VT ln 4. ramp1ms at ff_hot with 30 samples on the drawn amplifier (signoff sim):
-     startup 0 us in every sample, line_2v7_mismatch at most 0.43%, enbl_ramp1ms_mismatch at most 7.7%.
-     Its costs, from signoff sim runs at the nominal corners: ramp10 overshoot 8.6, 12.0 and 9.2% at tt,
-     ss_cold and ff_hot (6.9, 11.4 and 9.4% before), ramp10_release at ss_cold 9.24 us (8.0 before), and
-     the ota_offset sigma over 30 tt samples 0.59 mV (0.51 before), the pair now nearer moderate
-     inversion.
+   - Attempt 3, not kept: the pair's fingers from W/L 50/8 to 25/16, the same area, which lifts the
+     pair's VSG by about n VT ln 4. ramp1ms at ff_hot with 30 samples on the drawn amplifier (signoff
+     sim): startup 0 us in every sample, line_2v7_mismatch at most 0.43%. Its costs, from signoff sim
+     runs at the nominal corners: ramp10 overshoot 8.6, 12.0 and 9.2% at tt, ss_cold and ff_hot (6.9,
+     11.4 and 9.4% before), ramp10_release at ss_cold 9.24 us (8.0 before), and the ota_offset sigma
+     over 30 tt samples 0.59 mV (0.51 before), the pair now nearer moderate inversion. The CI run of
+     commit b88ecf3 then met startup and line_2v7_mismatch in every sample, but ss_cold sample 24 gave
+     no value in vddok_fall_mismatch, enbl_overdrive, rstn_runt_mismatch, enbl_ramp1ms_mismatch and
+     bg_ota's offset row: as in sample 12 before, the bias generator's mismatch leaves the second stage
+     too little current, and with the new fingers it now does so in a sample whose VDD_OK and ENBL
+     rows it also stops. The run took 35 minutes (restart 6,514 CPU seconds against 5,238). Undone.
+
+   FC2 stays open with these three attempts: the headroom of the pair's XD side at ff_hot needs a
+   bias current that does not grow with VCC, or a second stage and hold retuned to a smaller mirror
+   drop.
 
 Revised start-up, development runs on ramp10
    The runs below used a development ramp10 deck with the core's nodes and device currents saved,

@@ -70,7 +70,7 @@ BLOCKS = {
          "pps_1", "pps_2", "ppcs_2", "pnor_a", "pnor_b", "pnor_c", "pinv_1", "pinv_2"],
         ["peb_a", "peb_b", "peb_c", "pebq_a", "pebq_b"],
     ],
-    # one finger a device, as simulated: the kit's mismatch is per finger
+    # one 50 um finger a device, as simulated: the kit's mismatch is per finger
     # common centroid N P P N P N N P
     "pair": [
         ["pin_na", "pin_pa", "pin_pb", "pin_nb", "pin_pc", "pin_nc", "pin_nd", "pin_pd"],

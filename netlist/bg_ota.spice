@@ -25,18 +25,14 @@ xptail_3 TAIL VBT VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd
 xptail_4 TAIL VBT VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair, wells at the common source
-* W/L a quarter of the first cut's (50/8) at the same area: VSG higher by n VT ln 4 (about 60 mV at 125 C) lifts TAIL, so the pair's
-* XD side stays in saturation at ff_hot as the mirror rises with VCC (FC2: with 50/8 one ff_hot sample
-* lost 5% of its tap from 2.7 to 3.6 V); the pair sits nearer moderate inversion, and the offset sigma
-* of the ota_offset bench rose from 0.51 to 0.59 mV (doc/failures.rst)
-xpin_na XD INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=25 l=16 ad=7.25 as=7.25 pd=50.58 ps=50.58  ; 1600 um2 a side: 12 mV um -> 0.3 mV
-xpin_nb XD INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=25 l=16 ad=7.25 as=7.25 pd=50.58 ps=50.58  ; 0.5 uA over 100 um at L 16
-xpin_nc XD INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=25 l=16 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xpin_nd XD INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=25 l=16 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xpin_pa X INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=25 l=16 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xpin_pb X INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=25 l=16 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xpin_pc X INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=25 l=16 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xpin_pd X INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=25 l=16 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xpin_na XD INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=50 l=8 ad=14.5 as=14.5 pd=100.6 ps=100.6  ; 1600 um2 a side: 12 mV um -> 0.3 mV
+xpin_nb XD INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=50 l=8 ad=14.5 as=14.5 pd=100.6 ps=100.6  ; pfet tt L8 G18 5.5e-9 A/um: 0.5 uA over 200 um, weak inversion
+xpin_nc XD INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=50 l=8 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xpin_nd XD INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=50 l=8 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xpin_pa X INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=50 l=8 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xpin_pb X INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=50 l=8 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xpin_pc X INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=50 l=8 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xpin_pd X INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=50 l=8 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * NMOS mirror, weak inversion with source degeneration
 * nfet tt L16 G15: 2.75e-8 A/um -> 0.6 uA in 20 um; XD 1.07 V with the drop at every corner, 0.25 V under TAIL at ff_hot
@@ -161,7 +157,7 @@ xppc_15 PC VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4
 xppc_16 PC VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xppc_sw TAIL PCB PC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pre-charge end: a small fifth device of the pair conducts once TAIL reaches the pair's level
-xpcs PCS INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; a tenth of a side's width at the pair's L, common to both: no offset
+xpcs PCS INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; 1/20 of a side, common to both: no offset
 xnpcs PCS VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 15 nA
 * PCS cannot rise above TAIL: an NMOS against a half unit reads it
 xppcs_1 PCBN VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
