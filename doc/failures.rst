@@ -115,7 +115,20 @@ Late release after a restart from 1.0 V at ss_cold
    Cause, from a development deck of that restart with the core's nodes saved: at 1.0 V and -40 C
    the bias line sits with VBP at 0 V and weak current, so the bias sense reads current and the kick
    never fires; without the tail kick OUT12 comes up about 1 us later, the core rings from 1.07 to
-   1.29 V, and LOOP_OK and ENBL toggle four times, each restarting ENBL_Q's 2 us delay. Open.
+   1.29 V, and LOOP_OK and ENBL toggle four times, each restarting ENBL_Q's 2 us delay. Open then.
+
+   Later, with the revised start-up (development restart deck at ss_cold, nominal, core nodes saved):
+   at VCC = 1.0 V the fast drop leaves VBP near 0 V, so the bias line keeps a weak current, the bias
+   sense reads it as present and fires only at VCC = 2.1 V, 4 us into the ramp; the loop then closes
+   late and LOOP_OK toggles once more as enbl_cmp's boost kicks LV2 (below). Fix: while the VCC-absent
+   clamp CLR is high (VCC under 1.3 to 1.8 V), a weak NMOS follower from VDD lifts VBP to about one
+   threshold under VDD, so the bias line is empty when VCC rises and the ramp gets the cold start's
+   kick (release block). Development copies of the CI decks of commit 24eeb70 with the current release:
+   the restart at ss_cold, nominal, released 9.69 us after the crossing with no wrong state (13 wrong
+   states without the follower, below), ss_cold sample 3 10.27 us (13.48 us), tt sample 12 8.62 us
+   (8.57 us); the cost is on the cold start, ramp10 overshoot 8.8, 12.9 and 9.1% at tt, ss_cold and
+   ff_hot (6.8, 11.2 and 9.0% without it). A 1/1 follower held the bias off until CLR let go: restart
+   at ss_cold 9.80 us but ramp10 overshoot 12.7% at tt and 16.3% at ss_cold; not kept.
 
 Tap falls with VCC in one ff_hot sample
    Symptom: start-up time of 147 us on the 1 ms ramp at ff_hot sample 17 (full signoff run); the tap
@@ -213,6 +226,11 @@ False solution after a start-up at ss_cold
    sample, so it runs without the option. Still seen with it: NORM and NORM2, the inner nodes of LOOP_OK's three-input NOR,
    fall to -1 to -2 V when VCC drops at 0.7 V/us (p+ nodes between off PMOS, pulled by their gates);
    they recover when VCC returns and decide nothing, and are not mended.
+
+   Seen again with the option: the restart deck at ss_cold without mismatch (a case CI does not run,
+   since the restart row is a mismatch row), on the CI decks of commit 24eeb70 with the release's
+   clamp of 1.3 to 1.8 V, ended with the taps at 4.16 V and VCC at 2.7 V after the restart from 1.5 V;
+   with the bias reset that followed it gave a physical run. Not traced further.
 
 Boost and LOOP_OK in a limit cycle after a restart
    Symptom: after the restart from 1.5 V at ss_cold, sample 3, LOOP_OK and ENBL toggled every 2 us

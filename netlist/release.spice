@@ -92,6 +92,13 @@ xvw2 VW VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218
 xvn CLR VCC VS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * core-oxide diode: VS stays under 1 V, within the device's 1.8 V
 xvd VS VS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias reset: while CLR is high a weak NMOS follower from VDD lifts VBP toward one threshold under VDD, at or
+* above VCC, so the bias line loses the charge it keeps through a partial VCC drop and the next ramp gets
+* the cold start's kick; with VCC held at 1.0 V at ss_cold the bias sense had fired only at VCC = 2.1 V
+* and the restart released 12 to 13.5 us after the crossing (doc/failures.rst)
+* 0.42/20 (an estimated 0.3 uA, enough to lift VBP's 4 pF within the 50 us hold); a 1/1 follower held the bias off
+* until CLR let go and raised the overshoot on ramp10 from 6.8 to 12.7% at tt
+xcbp VDD CLR VBP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * smallest nfets: with VDD on the gate each sinks microamps, ample for 50 fF; off, 60 pA at ff_hot
 xce ENBL CLR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcc CD CLR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
