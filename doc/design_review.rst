@@ -181,8 +181,10 @@ those of ``signoff/needle_guard.toml``; results are those of the CI run named in
      - Serious
      - Bias sense fires under about half the running current (three sense copies against the
        pull-up); the VCC divider got a speed-up capacitor so VCC_OK falls within 1 us of a fast
-       drop; restarts from 1.0 and 1.5 V at ss_cold under mismatch still release late in some
-       samples (open, signoff/pending).
+       drop. At 1.0 V the fast drop leaves VBP near 0 V and the bias line keeps a weak current, so
+       the sense still fired late; while the VCC-absent clamp is high (VCC under 1.3 to 1.8 V) a
+       weak follower from VDD now empties the bias line, and the ramp gets the cold start's kick
+       (release). Figures in the README's results and signoff/pending.
      - function, restart_mismatch
    * - DR13
      - An upper bound on the ENBL drop is crossed by an allowed 5% overshoot.
