@@ -56,9 +56,10 @@ set wr_vecnames
 save v(vcc) v(vdd) v(vdd_ok)
 * every node starts discharged, as VCC at 0 V means; an operating point there can
 * converge to a false state through the kit's poly resistor model
-* largest step 0.2 us: against 0.1 us the trip level moved by at most 0.06% at tt, ss_cold and ff_hot
-* (doc/failures.rst, Time steps of the whole-monitor decks)
-tran 10n 105u 0 0.2u uic
+* largest step 0.1 us: 0.2 us moved the trip level by at most 0.06% at tt, ss_cold and ff_hot, but at 0.2 us
+* tt sample 2 fell into the false solution of doc/failures.rst (V12 at 4.3 V) in the CI run of commit
+* 497cd1f, and at 0.1 us it did not
+tran 10n 105u 0 0.1u uic
 wrdata vddok_ramp.txt v(vcc) v(vdd) v(vdd_ok)
 .endc
 

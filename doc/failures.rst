@@ -306,7 +306,10 @@ Time steps of the whole-monitor decks
    deck without ``.option trtol=1`` ran in 20 s instead of 65 s, but against 0.25 us its latest
    release moved 4.8% at tt, and in one of 195 development runs without the option (ss_cold sample
    18, bg_ota with its wells at VCC, since undone) V12 went to -177 V at 203 us, the false solution
-   of FC3; the option stays in the restart, sequence and vccok decks.
+   of FC3; the option stays in the restart, sequence and vccok decks. vddok_ramp at 0.2 us then
+   fell into the same false solution in tt sample 2 of the CI run of commit 497cd1f (V12 at 4.3 V,
+   VDD_OK never high); that sample at 0.1 us, or at 0.2 us without the release's new bias reset,
+   gave a physical run, so the deck is back at 0.1 us.
 
 Comparators, dividers and release
 ---------------------------------
@@ -391,7 +394,9 @@ Flags high with VCC held at 0.5 or 1.0 V
    V at ff 125 C to 1.76 V at ss -40 C, DC sweep of the block), with a weak pull-up from VDD (0.10 to
    0.15 uA); the same 30 samples then show no flag above VSS with VCC under 2.4 V. A first cut with two
    thick-oxide thresholds (2.3 to 2.5 V at ss_cold) held RST_N low for good in ss_cold samples 9
-   and 21, where VCC ends at 2.7 V.
+   and 21, where VCC ends at 2.7 V. The stack then left CLR at the diode's 0.46 to 0.63 V with VCC up
+   (DC sweep of the block, ff 125 C to ss -40 C), near the clamps' threshold when hot; two inverters
+   on VDD now give CLR full levels (under 0.3 uV with VCC at 2.7 V, the same thresholds).
 
 ENBL_Q delay node jumps on a short ENBL dip
    Symptom: after a 0.19 us dip of LOOP_OK, RST_N released 1.68 us after ENBL rose again, with the tap

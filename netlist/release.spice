@@ -84,14 +84,21 @@ xrs2 RS VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 * low and the next ramp starts from zero
 * VCC reaches only gates here, so nothing flows from VDD into VCC
 * xvp lifts CLR at once while VCC is under about 0.8 V; the weak pull-up holds it above that
-xvp CLR VCC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvw1 CLR VSS VW VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; two 0.42/20 in series: 0.10 to 0.15 uA from VDD with VCC at 2.7 V (same sweep)
+xvp CLRI VCC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvw1 CLRI VSS VW VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; two 0.42/20 in series: 0.10 to 0.15 uA from VDD with VCC at 2.7 V (same sweep)
 xvw2 VW VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the pull-down conducts once VCC passes the threshold of xvn plus the diode xvd under it; microamps at 2.7 V
 * two thick-oxide thresholds (2.3 to 2.5 V at ss_cold) left RST_N held at 2.7 V in two ss_cold samples
-xvn CLR VCC VS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvn CLRI VCC VS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * core-oxide diode: VS stays under 1 V, within the device's 1.8 V
 xvd VS VS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the stack pulls CLRI only down to the diode's 0.46 to 0.63 V (ff 125 C to ss -40 C), near a clamp's
+* threshold when hot; two inverters on VDD give CLR full levels; the first one's long NMOS keeps its
+* current small while CLRI sits at that level
+xvi1p CLRB CLRI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvi1n CLRB CLRI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvi2p CLR CLRB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvi2n CLR CLRB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bias reset: while CLR is high a weak NMOS follower from VDD lifts VBP toward one threshold under VDD, at or
 * above VCC, so the bias line loses the charge it keeps through a partial VCC drop and the next ramp gets
 * the cold start's kick; with VCC held at 1.0 V at ss_cold the bias sense had fired only at VCC = 2.1 V
@@ -126,6 +133,8 @@ cw17 BS VSS 5f
 cw18 RS VSS 5f
 cw19 QS VSS 5f
 cw20 CLR VSS 10f
+cw20a CLRI VSS 5f
+cw20b CLRB VSS 5f
 cw21 VW VSS 5f
 cw22 VS VSS 5f
 
