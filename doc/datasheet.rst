@@ -145,7 +145,7 @@ capacitors high) and ff_hot (fast, 3.6 V, 125 C, resistors and capacitors low). 
 Electrical characteristics
 --------------------------
 
-Figures of the CI run of commit 24eeb70 (2026-12-26), the four core leaves simulated from their extracted layouts
+Figures of the CI run of commit b8c58b3 (2026-12-26), the four core leaves simulated from their extracted layouts
 (capacitance only) and the rest from the schematic with estimated wire loads. Min and max are
 over the three corners; mismatch rows give the worst of 30 fixed-seed samples at each corner. The
 complete table, every row with its samples' mean and sigma, is ``doc/datasheet_table.rst``
@@ -166,7 +166,7 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      - 1.1978
      - 1.2002
      - 1.1974
-     - 1.1356 (ff_hot sample 25)
+     - 1.1330 (ff_hot sample 25)
    * - Temperature box of V12, -40 to 125 C (%)
      - at most 1.2
      -
@@ -182,20 +182,20 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
    * - VCC current at 3.3 V, 27 C (uA)
      - at most 30
      -
-     - 17.99
+     - 18.00
      -
      -
    * - 10 us ramp: tap within 2%, after VCC crosses 2.7 V (us)
      - at most 10
-     - 7.98
-     - 6.78
-     - 6.05
+     - 8.07
+     - 6.88
+     - 6.14
      -
    * - 10 us ramp: reset release after VCC crosses 2.7 V (us)
      - at most 10
-     - 9.10
-     - 7.06
-     - 5.63
+     - 9.30
+     - 7.21
+     - 5.75
      -
    * - 1 ms ramp: settle and release after 2.7 V (us)
      - at most 10
@@ -205,28 +205,28 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
    * - Tap error at the ENBL rising edge, 10 us ramp (%)
      - at most 10
-     - 2.19
-     - 3.94
-     - 1.98
-     - 5.20 (tt sample 3)
+     - 1.97
+     - 3.60
+     - 0.09
+     - 4.73 (tt sample 20)
    * - Tap error at the ENBL rising edge, 1 ms ramp (%)
      - at most 10
-     - 1.22
-     - 3.23
-     - 0.04
-     - no value in ss_cold sample 12 (pending)
+     - 2.02
+     - 5.31
+     - 4.12
+     - 7.66 (tt sample 28); no value in ss_cold sample 12 (pending)
    * - Overshoot of V12 over its final value, 10 us ramp (%)
      - at most 5
-     - 11.4
-     - 6.9
-     - 9.4
-     - 16.4 (ss_cold sample 30; pending)
+     - 12.9
+     - 8.8
+     - 8.4
+     - 18.0 (ss_cold sample 30; pending)
    * - VDD_OK falling threshold, 10 mV/us (V)
      - 1.38 to 1.62
-     - 1.4752
+     - 1.4751
      - 1.4812
-     - 1.4821
-     - 1.4061 (ff_hot sample 25)
+     - 1.4819
+     - 1.4021 (ff_hot sample 25)
    * - VDD_OK delay, 1 V/us step 1.8 to 1.3 V (us)
      - at most 2
      - 1.07
@@ -259,20 +259,20 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
    * - ENBL_Q delay over V06's loaded time constant
      - at least 3
-     - 5.30
-     - 4.32
-     - 3.33
+     - 5.22
+     - 4.27
+     - 3.27
      -
    * - Tap at VCC = 2.7 V against its final value, 1 ms ramp (%)
      - at most 0.5
      - 0.018
      - 0.024
      - 0.043
-     - 4.91 (ff_hot sample 25; pending)
+     - 5.01 (ff_hot sample 25; pending)
    * - 0.6 V, 1 V/us VCC glitch: tap move (mV, stretch)
      - at most 30
-     - 75.8
-     - 85.2
+     - 75.9
+     - 85.3
      - 87.3
      -
    * - Whole monitor with por_seq: wrong states in the mode sequence
@@ -286,7 +286,7 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
      -
      -
-     - 19 (ss_cold sample 12); 0 at tt and ff_hot (pending)
+     - 14 (ss_cold sample 12), 1 or 2 in 8 more ss_cold samples; 0 at tt and ff_hot (pending)
    * - OTA input offset sigma (mV)
      - at most 0.5
      -
@@ -390,7 +390,7 @@ Over 1 Hz to 1 GHz the noise at the comparator inputs is dominated by flicker no
 Model against the mismatch runs
 -------------------------------
 
-The model's sigmas against two mismatch runs: the 30 fixed-seed samples of the CI run of commit 24eeb70 (2026-12-26), and one
+The model's sigmas against two mismatch runs: the 30 fixed-seed samples of the CI run of commit b8c58b3 (2026-12-26), and one
 200-sample run of ramp10 and vddok_ramp at ss_cold and ff_hot made outside CI with ``make mc``
 (commit 2294534, 2026-12-25 23:14 to 2026-12-26 00:01, 46.6 minutes on 4 workers, 10,781 CPU
 seconds; one vddok_ramp sample at each corner gave no value, ss_cold sample 123 and ff_hot sample
@@ -406,30 +406,30 @@ seconds; one vddok_ramp sample at each corner gave no value, ss_cold sample 123 
      - 200 samples (make mc)
    * - V12, tt
      - 5.61 mV
-     - 7.01 mV
+     - 6.66 mV
      - not run
    * - V12, ss_cold
      - 5.62 mV
-     - 6.79 mV
+     - 6.52 mV
      - 6.31 mV
    * - V12, ff_hot
      - 5.52 mV
-     - 13.8 mV (one sample at 1.1356 V)
+     - 14.0 mV (sample 25 at 1.1330 V)
      - 9.12 mV (range 1.1356 to 1.2113 V)
    * - VDD_OK falling threshold, tt
      - 7.45 mV
-     - 9.26 mV
+     - 8.34 mV
      - not run
    * - VDD_OK falling threshold, ss_cold
      - 7.51 mV
-     - 8.83 mV
+     - 8.44 mV
      - 8.35 mV
    * - VDD_OK falling threshold, ff_hot
      - 7.30 mV
-     - 17.3 mV (one sample at 1.406 V)
+     - 17.3 mV (sample 25 at 1.402 V)
      - 11.7 mV (range 1.401 to 1.502 V)
 
-The model sits 10 to 25% under the runs at tt and ss_cold. It leaves out the PNPs' saturation
+The model sits 10 to 20% under the runs at tt and ss_cold. It leaves out the PNPs' saturation
 current and Early-voltage mismatch and the start-up block's leakage; how much of the gap each
 explains was not broken down. At ff_hot a few samples (sample 25 among the 30) lose their tap as VCC rises (the line
 regulation case in Known limits), which no mismatch equation of the model covers; they dominate
@@ -438,7 +438,9 @@ the measured spread there.
 Start-up sequence and timing
 ----------------------------
 
-On a VCC ramp, with VDD at 1.8 V (figures of the 10 us ramp at tt, bench ramp10, RUN_RAMP10):
+While VCC is under 1.3 to 1.8 V the VCC-absent clamp holds the outputs low and a weak follower
+from VDD empties the bias line, so a ramp from a partly discharged VCC starts as a cold start. On a
+VCC ramp, with VDD at 1.8 V (figures of the 10 us ramp at tt, bench ramp10, RUN_RAMP10):
 
 1. A weak kick on the bias line brings VBP up; a bias sense ends it at half the running current.
 2. While the amplifier's input pair is still off, its tail is pre-charged and X is held on a
@@ -451,10 +453,10 @@ On a VCC ramp, with VDD at 1.8 V (figures of the 10 us ramp at tt, bench ramp10,
    enblq_delay), so both brown-out comparators have seen a valid V06.
 6. VCC_OK, VDD_OK and RST_N rise; RSTN_1V8 follows on VDD.
 7. por_seq sees RSTN_1V8 through two flops and releases CORE_RST_N HOLD_CYCLES clock edges later
-   (256 at 24 MHz, 10.7 us, in the product; 8 at 1 MHz in the bench).
+   (256 at 24 MHz, 10.7 us, in the product; 2 at 500 kHz in the sequence bench).
 
-Timing on the 10 us ramp (CI run of commit 24eeb70 (2026-12-26)): the tap is within 2% of its final value 6.8, 8.0 and 6.0 us
-after VCC crosses 2.7 V at tt, ss_cold and ff_hot, and RST_N rises 7.1, 9.1 and 5.6 us after it.
+Timing on the 10 us ramp (CI run of commit b8c58b3, 2026-12-26): the tap is within 2% of its final value 6.9, 8.1 and 6.1 us
+after VCC crosses 2.7 V at tt, ss_cold and ff_hot, and RST_N rises 7.2, 9.3 and 5.8 us after it.
 On the 1 ms ramp both happen before VCC reaches 2.7 V. ENBL and RST_N rise exactly once on every
 ramp, at every corner and mismatch sample (rows enbl_once and rstn_once).
 
@@ -473,7 +475,7 @@ VCC_OK falls while VCC_EN is high, FLAG_VDD and FLAG_REF when VDD_OK or ENBL fal
 high; each fall is taken one clock after its qualifier, so a collapse of VCC flags only VCC. A
 planned frame gap (VCC_EN low first) sets nothing. VDD_POR and the core's FLAG_CLR clear them.
 
-Verification (CI run of commit 24eeb70 (2026-12-26)): the logic bench (``bench/logic.py``: the self-checking bench of
+Verification (CI run of commit b8c58b3, 2026-12-26): the logic bench (``bench/logic.py``: the self-checking bench of
 ``tb/`` against a behavioural model over the DR16 sequences and random stimulus, with the product's
 parameters and the bench's, and the reset test from every flop unknown on the RTL and on the
 Yosys netlist) gives 0 failures. The stock OpenROAD flow on sky130hd (``flow/``, 24 MHz, slow ss
@@ -498,33 +500,35 @@ Curves
 Known limits
 ------------
 
-Every row below is missed in the CI run of commit 24eeb70 and listed in ``signoff/pending``
+Every row below is missed in the CI run of commit b8c58b3 and listed in ``signoff/pending``
 with its reason; none is waived. The verdict of that run is SIGNOFF OPEN, which is not a
 sign-off.
 
-- Start-up overshoot: V12 overshoots its final value by 6.9 to 11.4% on the 10 us ramp at the
-  three corners, and by up to 16.4% under mismatch, against the project's 5% bound (rows
-  startup_overshoot and startup_overshoot_mismatch). The start-up's X hold lets go with the
-  mirror about 60 mV under its running level. ENBL is not affected: it rises once, with the tap
-  within 5.2% of final at worst.
-- Release after a partly discharged VCC at ss_cold: the 10 us restart from VCC held at 1.0 V
-  releases 11.9 us after VCC crosses 2.7 V, and the ramp after a 20 us VCC-off gap 10.5 us
-  (row function, 2 wrong states at ss_cold; 0 at tt and ff_hot). Under mismatch 28 of 30 ss_cold
-  samples release 10 to 14.5 us after the restart from 1.0 V (row restart_mismatch); tt and
-  ff_hot release within 8.7 us in every sample.
+- Start-up overshoot: V12 overshoots its final value by 8.4 to 12.9% on the 10 us ramp at the
+  three corners, and by up to 18.0% under mismatch, against the project's 5% bound (rows
+  startup_overshoot and startup_overshoot_mismatch). At ss_cold the bias current stays above its
+  running value for microseconds after the kick while X is held; at tt and ff_hot the end of the
+  ENBL comparator's tail boost dips the tap. ENBL is not affected: it rises once, with the tap
+  within 4.7% of final at worst on the 10 us ramp.
+- Cold starts at ss_cold: the reset is released 9.3 us after VCC crosses 2.7 V at nominal ss_cold,
+  and 10.0 to 10.8 us in 8 of 30 ss_cold mismatch samples (power-up and the restart from 0.5 V,
+  row restart_mismatch); in the sequence at ss_cold the ramps after the 20 us VCC-off gap and after
+  the fast switch-off release 10.8 and 10.3 us after the crossing (row function, 2 wrong states;
+  0 at tt and ff_hot). The restarts from 1.0 and 1.5 V now release in time, since the bias line
+  is emptied while VCC is low; tt and ff_hot release within 8.7 us in every sample.
 - One ss_cold mismatch sample (12 of 30): the bias generator's mismatch starves the amplifier's
   second stage, LOOP_OK never rises and ENBL stays low on the 1 ms ramp (row
   enbl_ramp1ms_mismatch gives no value) and after the restarts.
-- Line regulation in one ff_hot mismatch sample (25 of 30): the tap falls 4.9% as VCC rises from
-  2.7 to 3.6 V on the 1 ms ramp, so it settles 193 us late (rows startup and line_2v7_mismatch).
+- Line regulation in one ff_hot mismatch sample (25 of 30): the tap falls 5.0% as VCC rises from
+  2.7 to 3.6 V on the 1 ms ramp, so it settles 194 us late (rows startup and line_2v7_mismatch).
 - OTA input offset sigma: 0.506 mV over 30 samples at tt, against at most 0.5 mV (the model
   predicts 0.45 mV); bg_ota's own configuration loses 2 of 90 runs of its offset bench.
 - The VCC glitch (stretch row, not binding): a 0.6 V, 1 V/us glitch moves the tap by up to 87 mV,
   against a goal of 30 mV.
-- Project items also open: the corner crossings (doc/crossings.rst, run before the last
-  changes to enbl_cmp) show overshoot of up to 29.7% at ss, -40 C, 3.6 V, ENBL error of up to 15%
-  at 125 C and 2.7 V, and assist leakage of 85 to 283 nA read early in the bench's window; the
-  10 us ramp's 50 ns time step moves the ENBL error by 5.6% when halved.
+- Project items also open: the corner crossings (doc/crossings.rst, commit 014c24f) show
+  overshoot of up to 30.3% at ss, -40 C, 3.6 V and assist leakage of 51 to 192 nA read early in
+  the bench's window; the 10 us ramp's 50 ns time step moves the ENBL error by 5.6% when halved;
+  CI takes 32.4 minutes on 8 cores, against 25.
 - The temperature figures use ngspice's res_xhigh_po, which has no temperature coefficient; with
   the kit's coefficient restored the model estimates a tap box of about 1.04%, against 0.32%
   simulated and a limit of 1.2%.

@@ -126,7 +126,7 @@ those of ``signoff/needle_guard.toml``; results are those of the CI run named in
        X is held on a diode replica of the second stage at its running share until the mirror is
        charged, so OUT12 cannot ride up; LOOP_OK counts only after that hold; the tail boost ends on
        a latched, qualified LOOP_OK (bg_ota, bg_start, bg_core). ENBL and RST_N now rise once with no
-       runt at every corner and sample; the overshoot is still 8 to 12% at the three corners on
+       runt at every corner and sample; the overshoot is still 8.4 to 12.9% at the three corners on
        the drawn core (open, signoff/pending).
      - startup_overshoot, startup_overshoot_mismatch, enbl_once, enbl_once_mismatch, rstn_once,
        rstn_once_mismatch, rstn_runt, rstn_runt_mismatch

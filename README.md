@@ -67,15 +67,16 @@ three VCC-domain outputs low.
 
 ## Results
 
-The extracted figures come from the CI run of commit 24eeb70 (`.ci/run`, that is `make test`, on a
+The extracted figures come from the CI run of commit b8c58b3 (`.ci/run`, that is `make test`, on a
 clean clone with an empty HOME, 2026-12-26), copied from its `build/signoff/needle_guard/spec/table.md`. In that run the
 four drawn leaves are simulated from their extractions (capacitance only, `signoff extract`);
 tap_string, the dividers, the comparators, release, the down-shifters, vdd_por and the levels above
 (bg_core, needle_guard) stay schematic with their estimated wire loads, which is why signoff words
-each status "on the schematic". The schematic column is a separate run of the same netlists with
-`signoff sim ... --schematic --samples 0` at commit 9a1fc63 (nominal corners only, no mismatch),
-from which the drawn leaves' wiring is absent; its sequence runs gave no value (the co-simulation's
-time reversals, since mended) and its restart runs were stopped, so those say "not run". Corners
+each status "on the schematic". The schematic column is a separate run of the same netlists at the
+same commit with `signoff sim ... --schematic --samples 0` of the benches ramp10, ramp1ms, tempco,
+iq, vddok_ramp, vddok_step, glitch, loop, model, enblq, vccok and start_leak (nominal corners only,
+no mismatch), from which the drawn leaves' wiring is absent; the sequence, restart, ota_offset,
+enbl_od, logic and flow benches were not run there, so those say "not run". Corners
 are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high resistors and capacitors) and ff_hot (ff,
 3.6 V, 125 C, low); mismatch rows run 30 fixed-seed samples at each corner they name. "pending"
 means that the row is on `signoff/pending` with its reason; the run's verdict is SIGNOFF OPEN,
@@ -84,23 +85,23 @@ which is not a sign-off. logic_bench and the flow rows are the reset logic's, ru
 | row | limit | schematic, nominal corners | extracted leaves: worst | where | status |
 |---|---|---|---|---|---|
 | tap | at least 1.128, at most 1.272 | 1.1975 V (ff_hot) | 1.1974 V | ff_hot | met on the schematic |
-| tap_mismatch | at least 1.128, at most 1.272 | not run | 1.1356 V | ff_hot sample 25 | met on the schematic |
-| tempco_box | at most 1.2 | 0.327 % (tt) | 0.3232 % | tt | met on the schematic |
-| drift | at most 40 | 19.816 ppm/C (tt) | 19.585 ppm/C | tt | met on the schematic (stretch) |
-| iq | at most 30 | 18 uA (tt) | 17.986 uA | tt | met on the schematic |
-| ramp10_settle | at most 10 | 4.974 us (ff_hot) | 7.982 us | ss_cold | met on the schematic |
-| ramp10_release | at most 10 | 6.786 us (ss_cold) | 9.104 us | ss_cold | met on the schematic |
+| tap_mismatch | at least 1.128, at most 1.272 | not run | 1.133 V | ff_hot sample 25 | met on the schematic |
+| tempco_box | at most 1.2 | 0.3267 % (tt) | 0.3231 % | tt | met on the schematic |
+| drift | at most 40 | 19.799 ppm/C (tt) | 19.58 ppm/C | tt | met on the schematic (stretch) |
+| iq | at most 30 | 17.999 uA (tt) | 17.996 uA | tt | met on the schematic |
+| ramp10_settle | at most 10 | 4.027 us (ss_cold) | 8.07 us | ss_cold | met on the schematic |
+| ramp10_release | at most 10 | 6.914 us (ss_cold) | 9.298 us | ss_cold | met on the schematic |
 | ramp1ms_settle | at most 10 | 0 us (tt) | 0 us | tt | met on the schematic |
 | ramp1ms_release | at most 10 | 0 us (tt) | 0 us | tt | met on the schematic |
-| enbl_ramp10 | at most 10 | 7.8013 % (ff_hot) | 3.9383 % | tt | met on the schematic |
-| enbl_ramp10_mismatch | at most 10 | not run | 5.1996 % | tt sample 3 | met on the schematic |
-| enbl_ramp1ms | at most 10 | 3.3106 % (tt) | 3.2293 % | tt | met on the schematic |
+| enbl_ramp10 | at most 10 | 8.0766 % (ff_hot) | 3.6035 % | tt | met on the schematic |
+| enbl_ramp10_mismatch | at most 10 | not run | 4.7328 % | tt sample 20 | met on the schematic |
+| enbl_ramp1ms | at most 10 | 4.2528 % (tt) | 5.3137 % | tt | met on the schematic |
 | enbl_ramp1ms_mismatch | at most 10 | not run |  % |  | not measured, pending |
-| startup | at most 10 | not run | 193.44 us | ff_hot sample 25 | missed on the schematic, pending |
-| vddok_fall | at least 1.38, at most 1.62 | 1.4746 V (ss_cold) | 1.4751 V | ss_cold | met on the schematic |
-| vddok_fall_mismatch | at least 1.38, at most 1.62 | not run | 1.4061 V | ff_hot sample 25 | met on the schematic |
-| vddok_delay | at most 2 | 1.065 us (ss_cold) | 1.072 us | ss_cold | met on the schematic |
-| glitch | at most 30 | 64.77 mV (ff_hot) | 87.321 mV | ff_hot | missed on the schematic (stretch) |
+| startup | at most 10 | not run | 194.32 us | ff_hot sample 25 | missed on the schematic, pending |
+| vddok_fall | at least 1.38, at most 1.62 | 1.4751 V (ss_cold) | 1.4751 V | ss_cold | met on the schematic |
+| vddok_fall_mismatch | at least 1.38, at most 1.62 | not run | 1.4021 V | ff_hot sample 25 | met on the schematic |
+| vddok_delay | at most 2 | 1.065 us (ss_cold) | 1.065 us | ss_cold | met on the schematic |
+| glitch | at most 30 | 64.819 mV (ff_hot) | 87.344 mV | ff_hot | missed on the schematic (stretch) |
 | function_tt | at most 0 | not run | 0  | tt | met on the schematic |
 | function | at most 0 | not run | 2  | ss_cold | missed on the schematic, pending |
 | loop_pm | at least 45 | 57.917 deg (tt) | 58.205 deg | tt | met on the schematic |
@@ -111,34 +112,35 @@ which is not a sign-off. logic_bench and the flow rows are the reset logic's, ru
 | flow_hold | at least 0 | not run | 0.1144 ns | tt | met |
 | flow_drc | at most 0 | not run | 0  | tt | met |
 | ota_offset_sigma | at most 0.5 | not run | 0.50641 mV | tt, sigma of 30 samples | missed on the schematic, pending |
-| enbl_overdrive | at least 3 | not run | 7.1 mV | ff_hot sample 25 | met on the schematic |
+| enbl_overdrive | at least 3 | not run | 7.08 mV | ff_hot sample 25 | met on the schematic |
 | assist_leakage | at most 5 | 0.050777 nA (ff_hot) | 0.059638 nA | ff_hot | met on the schematic |
-| restart_mismatch | at most 0 | not run | 19  | ss_cold sample 12 | missed on the schematic, pending |
-| enblq_delay | at least 3 | 3.615  (ff_hot) | 3.334  | ff_hot | met on the schematic |
-| startup_overshoot | at most 5 | 12.882 % (ss_cold) | 11.377 % | ss_cold | missed on the schematic, pending |
-| startup_overshoot_mismatch | at most 5 | not run | 16.355 % | ss_cold sample 30 | missed on the schematic, pending |
+| restart_mismatch | at most 0 | not run | 14  | ss_cold sample 12 | missed on the schematic, pending |
+| enblq_delay | at least 3 | 3.525  (ff_hot) | 3.271  | ff_hot | met on the schematic |
+| startup_overshoot | at most 5 | 17.899 % (ss_cold) | 12.916 % | ss_cold | missed on the schematic, pending |
+| startup_overshoot_mismatch | at most 5 | not run | 17.956 % | ss_cold sample 30 | missed on the schematic, pending |
 | enbl_once | at least 1, at most 1 | 1  (tt) | 1  | tt | met on the schematic |
 | enbl_once_mismatch | at least 1, at most 1 | not run | 1  | tt sample 1 | met on the schematic |
 | rstn_once | at least 1, at most 1 | 1  (tt) | 1  | tt | met on the schematic |
 | rstn_once_mismatch | at least 1, at most 1 | not run | 1  | tt sample 1 | met on the schematic |
-| rstn_runt | at most 10 | 1.25 % (ff_hot) | 0.97 % | tt | met on the schematic |
-| rstn_runt_mismatch | at most 10 | not run | 1.98 % | tt sample 5 | met on the schematic |
-| line_2v7 | at most 0.5 | 0.0391 % (ff_hot) | 0.0434 % | ff_hot | met on the schematic |
-| line_2v7_mismatch | at most 0.5 | not run | 4.9092 % | ff_hot sample 25 | missed on the schematic, pending |
+| rstn_runt | at most 10 | 1.32 % (tt) | 0.81 % | ss_cold | met on the schematic |
+| rstn_runt_mismatch | at most 10 | not run | 1.98 % | tt sample 8 | met on the schematic |
+| line_2v7 | at most 0.5 | 0.0394 % (ff_hot) | 0.0431 % | ff_hot | met on the schematic |
+| line_2v7_mismatch | at most 0.5 | not run | 5.0068 % | ff_hot sample 25 | missed on the schematic, pending |
 | vccok_fall | at least 2.208, at most 2.592 | 2.3889 V (ss_cold) | 2.3889 V | ss_cold | met on the schematic |
-| vccok_hysteresis | at least 25, at most 75 | 38.06 mV (ss_cold) | 38.184 mV | ss_cold | met on the schematic |
-| vddok_hysteresis | at least 15, at most 45 | 33.22 mV (ff_hot) | 33.332 mV | ff_hot | met on the schematic |
+| vccok_hysteresis | at least 25, at most 75 | 38.06 mV (ss_cold) | 38.186 mV | ss_cold | met on the schematic |
+| vddok_hysteresis | at least 15, at most 45 | 33.219 mV (ff_hot) | 33.339 mV | ff_hot | met on the schematic |
 
 The model's sigmas against the 30-sample runs and against one 200-sample run of ramp10 and
 vddok_ramp at ss_cold and ff_hot (`make mc`, outside CI, commit 2294534, 2026-12-25 23:14 to
-2026-12-26 00:01, 10,781 CPU seconds):
+2026-12-26 00:01, 10,781 CPU seconds; the later changes to bg_ota's pair were undone, and the
+the bg_ota it ran is the current one, and the release's changes since act only while VCC is low):
 
-| sigma | model | 30 samples (CI, 24eeb70) | 200 samples (make mc) |
+| sigma | model | 30 samples (CI, b8c58b3) | 200 samples (make mc, 2294534) |
 |---|---|---|---|
-| V12, ss_cold | 5.62 mV | 6.79 mV | 6.31 mV |
-| V12, ff_hot | 5.52 mV | 13.8 mV (one sample at 1.1356 V) | 9.12 mV |
-| VDD_OK falling, ss_cold | 7.51 mV | 8.83 mV | 8.35 mV |
-| VDD_OK falling, ff_hot | 7.30 mV | 17.3 mV (one sample at 1.406 V) | 11.7 mV |
+| V12, ss_cold | 5.62 mV | 6.52 mV | 6.31 mV |
+| V12, ff_hot | 5.52 mV | 14.0 mV (sample 25 at 1.1330 V) | 9.12 mV |
+| VDD_OK falling, ss_cold | 7.51 mV | 8.44 mV | 8.35 mV |
+| VDD_OK falling, ff_hot | 7.30 mV | 17.3 mV (sample 25 at 1.4021 V) | 11.7 mV |
 
 The model's figures, its jitter estimate (3.5 ns on the 10 us ramp, 261 ns on the 1 ms ramp at tt)
 and the tap box with the kit's resistor temperature coefficient restored (1.04%) are in the
@@ -151,7 +153,7 @@ one row on the block alone), in the same CI run:
 |---|---|---|---|---|---|---|
 | bg_pnp | dV_BE of E1 (2 units) against E2 (4 units) at 3:1 emitter currents, error against (kT/q) ln 6 | 1.1 to 1.7% | 1.228, 1.303, 1.500% | 1103 um2 | 25 fF | PASS |
 | bg_res | R2/R1 = (R21 + R22)/R1, 30 samples at each corner | 2.991 to 3.009 | 2.9972 to 3.0042 | 42983 um2 | 360 fF | PASS |
-| bg_ota | input offset sigma, 30 samples at each corner, core loop closed with HOLD low | at most 0.5 mV | no value: 2 of 90 runs give none (pending) | 61691 um2 | 3853 fF | FAIL, listed |
+| bg_ota | input offset sigma, 30 samples at each corner, core loop closed with HOLD low | at most 0.5 mV | no value: 2 of 90 runs give none (pending) | 61691 um2 | 3853 fF | OPEN |
 | bg_start | leakage of the switched-off assist into LV2 and LV3 | at most 5 nA | 0.0015, 0.0016, 0.0376 nA | 2175 um2 | 126 fF | PASS |
 
 The bg_res configuration also holds the layout fault `tests/faults/bg_res_link_on_neighbour.patch`
@@ -160,8 +162,8 @@ The bg_res configuration also holds the layout fault `tests/faults/bg_res_link_o
 ![Power-up on a 10 us VCC ramp at the three corners](doc/plots/powerup_corners.png)
 
 The power-up plot is the output of `make plots` (ramp10 at tt, ss_cold and ff_hot, drawn core) at
-commit 24eeb70: ENBL and RST_N each rise once, and the tap overshoots 7 to 11% after the hold lets
-go of X, which is still open (doc/failures.rst). `make` alone writes the tt panel to
+commit b8c58b3: ENBL and RST_N each rise once, and the tap overshoots 8 to 13%, which is still open
+(doc/failures.rst). `make` alone writes the tt panel to
 build/powerup.png. The corner crossings are in `doc/crossings.rst`, the design review's table in
 `doc/design_review.rst`, the datasheet in `doc/datasheet.rst`, and the layouts in `doc/plots/`.
 
@@ -182,12 +184,13 @@ make test     # the CI: layouts, sizing tables, pytest, then signoff run on ever
 `.ci/run` installs what the tests need (pinned pytest, matplotlib and gdstk, make and rsync) and
 then runs `make test`: the layouts, the sizing tables, pytest, and `signoff run` on every
 configuration in `signoff/` (the whole monitor, then each drawn cell). On this machine (8 cores)
-the run of commit 24eeb70 took 1757 s in all, 29.3 minutes, of which `make test` took 1756 s; its
-processes used 13,258 CPU seconds (`time .ci/run`: 218.3 minutes user, 2.6 system), nearly all of
-it ngspice, so a 2-core machine needs about 110 minutes. The sequence (3.9 ms with por_seq
-co-simulated from a 500 kHz clock, three corners) is the longest single run, about 14 minutes, and
-starts about 11 minutes into the run; the restart bench (90 runs) and the 30-sample ramp benches
-take most of the rest.
+the run of commit b8c58b3 (clean clone, empty HOME) took 1942 s in all, 32.4 minutes; its
+processes used 242.6 CPU minutes (`time .ci/run`: 14,560 CPU seconds, 2.7 of them system), nearly
+all of it ngspice, so a 2-core machine needs about 123 minutes, over the 120 that a 2-core CI
+allows; the 25 minutes asked of CI on 8 cores are not met either (signoff/pending, ci_time). The
+restart bench (90 runs with `.option trtol=1`, about 66 s each) takes 42% of the simulation time,
+the 30-sample ramp benches most of the rest, and the sequence (3.9 ms with por_seq co-simulated
+from a 500 kHz clock, three corners) is the longest single run, about 14 minutes.
 
 `make crossings` runs each block's shortest bench at the corner crossings (outside CI) and writes
 `doc/crossings.rst`; `make layout` writes `build/gds/CELL.gds` for the four drawn cells.
