@@ -117,18 +117,23 @@ Late release after a restart from 1.0 V at ss_cold
    never fires; without the tail kick OUT12 comes up about 1 us later, the core rings from 1.07 to
    1.29 V, and LOOP_OK and ENBL toggle four times, each restarting ENBL_Q's 2 us delay. Open then.
 
-   Later, with the revised start-up (development restart deck at ss_cold, nominal, core nodes saved):
+   Later, with the revised start-up (development restart deck at ss_cold, nominal, core nodes saved,
+   bg_ota with its pair's wells at VCC, since undone):
    at VCC = 1.0 V the fast drop leaves VBP near 0 V, so the bias line keeps a weak current, the bias
    sense reads it as present and fires only at VCC = 2.1 V, 4 us into the ramp; the loop then closes
    late and LOOP_OK toggles once more as enbl_cmp's boost kicks LV2 (below). Fix: while the VCC-absent
    clamp CLR is high (VCC under 1.3 to 1.8 V), a weak NMOS follower from VDD lifts VBP to about one
    threshold under VDD, so the bias line is empty when VCC rises and the ramp gets the cold start's
-   kick (release block). Development copies of the CI decks of commit 24eeb70 with the current release:
+   kick (release block). Development copies of the CI decks of commit 24eeb70 with the release of
+   commit 497cd1f:
    the restart at ss_cold, nominal, released 9.69 us after the crossing with no wrong state (13 wrong
    states without the follower, below), ss_cold sample 3 10.27 us (13.48 us), tt sample 12 8.62 us
    (8.57 us); the cost is on the cold start, ramp10 overshoot 8.8, 12.9 and 9.1% at tt, ss_cold and
    ff_hot (6.8, 11.2 and 9.0% without it). A 1/1 follower held the bias off until CLR let go: restart
-   at ss_cold 9.80 us but ramp10 overshoot 12.7% at tt and 16.3% at ss_cold; not kept.
+   at ss_cold 9.80 us but ramp10 overshoot 12.7% at tt and 16.3% at ss_cold; not kept. In the CI run
+   of commit b8c58b3 every restart from 1.0 and 1.5 V released in time in 29 of 30 ss_cold samples
+   (sample 12 is the starved one); the late releases left are cold starts (restart_mismatch,
+   function in signoff/pending).
 
 Tap falls with VCC in one ff_hot sample
    Symptom: start-up time of 147 us on the 1 ms ramp at ff_hot sample 17 (full signoff run); the tap
