@@ -282,12 +282,13 @@ ENBL comparator's tail boost kicks LV2 when LOOP_OK moves
    copies of the signoff decks, ramp10 at the nominal corners and the restart at ss_cold, nominal and
    sample 3):
 
-   - A boost of four bias units (1 uA) in place of the 1/8 PMOS: overshoot 2.6% at ff_hot (6.3%
+   - A boost of four bias units (1 uA) in place of the 1/8 PMOS, on bg_ota with its pair's wells at
+     VCC (since undone): overshoot 2.6% at ff_hot (6.3%
      before) but the release at ss_cold went from 7.2 to 15.0 us and at tt from 5.7 to 9.4 us, the
      pair's wells charging too slowly.
    - The boost also ended once a small fifth device of the pair conducts (read by an NMOS diode and
-     eight copies against half a bias unit), so that it ends while the core is still held: on the
-     current amplifier overshoot 1.3% at ff_hot, 7.4% at tt and 10.2% at ss_cold (9.2, 8.6 and 12.0%
+     eight copies against half a bias unit), so that it ends while the core is still held: on bg_ota
+     with its pair at 25/16 (since undone) overshoot 1.3% at ff_hot, 7.4% at tt and 10.2% at ss_cold (9.2, 8.6 and 12.0%
      before), but the ENBL error rose to 6.9% at tt and the restart from 1.0 V at ss_cold released
      16.3 and 19.9 us after the crossing (12.0 and 14.7 us before).
 
