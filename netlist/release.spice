@@ -79,11 +79,11 @@ xrs2 RS VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 * from such a node follows VCC up on the next ramp; with VCC held at 0.5 to 1.0 V at ss_cold the comparators
 * run outside their supply range while VBP, pulled under VSS by the drop, still biases them, and the flags
 * rose to VCC in half the restart samples (doc/failures.rst); CLR is VDD while VCC is under the threshold
-* of xvn plus that of a core-oxide diode under it (1.28 V at ff 125 C to 1.76 V at ss -40 C in a DC sweep of
-* this block, 1.53 V at tt; about 1 V under the 2.7 V at which a release may come) and grounds ENBL, the delay node and the outputs, so the flags stay
-* low and the next ramp starts from zero
-* VCC reaches only gates here, so nothing flows from VDD into VCC
-* xvp lifts CLR at once while VCC is under about 0.8 V; the weak pull-up holds it above that
+* of xvn plus that of a core-oxide diode under it (1.28 V at ff 125 C to 1.76 V at ss -40 C in a DC sweep
+* of this block, 1.53 V at tt; about 1 V under the 2.7 V at which a release may come) and grounds ENBL,
+* the delay node and the outputs, so the flags stay low and the next ramp starts from zero
+* the clamp's devices take VCC only on their gates; only the bias reset below drives a VCC-domain node
+* xvp lifts CLRI at once while VCC is under about 0.8 V; the weak pull-up holds it above that
 xvp CLRI VCC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvw1 CLRI VSS VW VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; two 0.42/20 in series: 0.10 to 0.15 uA from VDD with VCC at 2.7 V (same sweep)
 xvw2 VW VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -102,9 +102,11 @@ xvi2n CLR CLRB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.
 * bias reset: while CLR is high a weak NMOS follower from VDD lifts VBP toward one threshold under VDD, at or
 * above VCC, so the bias line loses the charge it keeps through a partial VCC drop and the next ramp gets
 * the cold start's kick; with VCC held at 1.0 V at ss_cold the bias sense had fired only at VCC = 2.1 V
-* and the restart released 12 to 13.5 us after the crossing (doc/failures.rst)
-* 0.42/20 (an estimated 0.3 uA, enough to lift VBP's 4 pF within the 50 us hold); a 1/1 follower held the bias off
-* until CLR let go and raised the overshoot on ramp10 from 6.8 to 12.7% at tt
+* and the restart released 12 to 13.6 us after the crossing (doc/failures.rst)
+* 0.42/20: an estimated 0.3 uA, enough to lift VBP's 4 pF within the 50 us hold; VBP can then sit up to
+* about 0.7 V above a VCC held at 0.5 V, so a little of that current may reach VCC through the bias
+* devices' drain junctions; a 1/1 follower held the bias off until CLR let go and raised the overshoot
+* on ramp10 from 6.8 to 12.7% at tt
 xcbp VDD CLR VBP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * smallest nfets: with VDD on the gate each sinks microamps, ample for 50 fF; off, 60 pA at ff_hot
 xce ENBL CLR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
