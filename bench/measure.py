@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -22,7 +23,6 @@ LOGIC_FLOOR_V = 1.0
 SETTLE_BAND = 0.02
 # A runt of RST_N is judged against VCC, only where VCC is at the logic floor or above.
 RUNT_FLOOR_V = LOGIC_FLOOR_V
-RUNT_LOW = 0.02
 RELEASE_DEADLINE_S = 10e-6
 TAP_TOLERANCE = 0.06
 TAP_NOMINALS = (("v12", 1.2), ("v10", 1.0), ("v08", 0.8), ("v06", 0.6), ("v05", 0.5), ("v04", 0.4))
@@ -129,6 +129,40 @@ def read_table(path):
             raise InputError(f"{path}: non-physical solution, {name} = {data[row, index]:.4g} V "
                              f"at {names[0]} {data[row, 0]:.6g}")
     return table
+
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+               "f": 1e-15}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix (51u, 1.5meg, 2e-6)."""
+    match = SPICE_NUMBER.match(word.strip().lower())
+    if not match:
+        raise InputError(f"not a number: {word!r}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def deck_stop_time(path):
+    """Stop time of the one transient a whole-monitor deck runs, read from its tran line."""
+    if not os.path.isfile(path):
+        raise InputError(f"missing deck {path}")
+    with open(path, encoding="ascii", errors="replace") as handle:
+        stops = [line.split()[2] for line in handle
+                 if re.match(r"^\s*tran\s", line, re.IGNORECASE) and len(line.split()) > 2]
+    if len(stops) != 1:
+        raise InputError(f"{path}: {len(stops)} tran lines, one expected")
+    return spice_number(stops[0])
+
+
+def check_stop(table, stop):
+    """A run that ends before its deck's stop time was cut short (a solver failure writes what it had)."""
+    if "time" not in table:
+        raise InputError("no time scale")
+    end = float(table["time"][-1])
+    if end < stop - TIME_TOLERANCE_S:
+        raise InputError(f"run ends at {end / 1e-6:.4g} us, its deck stops at {stop / 1e-6:.4g} us")
 
 
 def columns(table, *names):
@@ -268,14 +302,24 @@ def release_time(t, rst_n, vcc, start, stop):
 
 # benches
 
-def ramp(table, with_final=True, line_check=False):
+def ramp(table, line_check=False):
     t, source, vcc, v12, enbl, rst_n = columns(table, "time", "vcc_src", "vcc", "v12", "enbl", "rst_n")
     final = float(v12[-1])
 
     def crossing():
         return vcc_event(t, vcc, source)
 
+    def regulating():
+        """Settling and line are judged against V12's own final value, so they need a core that
+        regulates at the end: ENBL high and V12 within the tap's tolerance of 1.2 V."""
+        if not is_high_at(t, enbl, vcc, float(t[-1])):
+            raise NotFound("ENBL is low at the end of the run: the core does not regulate")
+        nominal = dict(TAP_NOMINALS)["v12"]
+        if abs(final - nominal) > TAP_TOLERANCE * nominal:
+            raise NotFound(f"V12 ends at {final:.4g} V, outside {TAP_TOLERANCE:.0%} of {nominal} V")
+
     def settle():
+        regulating()
         entry = last_entry_into_band(t, v12, final, SETTLE_BAND * abs(final))
         if entry is None:
             raise NotFound("V12 ends outside its band")
@@ -298,10 +342,11 @@ def ramp(table, with_final=True, line_check=False):
         return (value - final) / final * 100
 
     def enbl_error():
+        """The largest error of the tap at any rise of ENBL: a second rise must meet it too."""
         rises, _ = logic_edges(t, enbl, vcc)
         if not rises:
             raise NotFound("ENBL never rises")
-        return abs(from_final_pct(value_at(t, v12, rises[0])))
+        return max(abs(from_final_pct(value_at(t, v12, time))) for time in rises)
 
     def overshoot():
         return max(0.0, from_final_pct(float(np.max(v12))))
@@ -310,26 +355,32 @@ def ramp(table, with_final=True, line_check=False):
         return lambda: len(logic_edges(t, signal, vcc)[0])
 
     def runt():
+        """Highest RST_N, in % of VCC, before the release edge. The edge starts at the last
+        sample before the release crossing from which RST_N rises (as a fraction of VCC) at
+        every sample: a level that RST_N holds, or from which it falls back, lies before it."""
         time = release_at()
-        # the release edge starts where RST_N was last low; a runt rises and falls before it
-        judged = (t < time) & (vcc >= RUNT_FLOOR_V)
-        low = judged & (rst_n <= RUNT_LOW * vcc)
-        if not low.any():
+        judged = np.nonzero((t < time) & (vcc >= RUNT_FLOOR_V))[0]
+        if not judged.size:
             return 0.0
-        before = judged & (t <= t[np.nonzero(low)[0][-1]])
-        return max(0.0, float(np.max(rst_n[before] / vcc[before])) * 100)
+        ratio = rst_n / np.maximum(vcc, RUNT_FLOOR_V)
+        start = int(judged[-1])
+        while start > judged[0] and ratio[start - 1] < ratio[start]:
+            start -= 1
+        before = judged[judged < start]
+        if not before.size:
+            return 0.0
+        return max(0.0, float(np.max(ratio[before])) * 100)
 
     def line():
+        regulating()
         return abs(from_final_pct(value_at(t, v12, crossing())))
 
     figures = Figures()
-    if with_final:
-        figures.add("v12", lambda: final)
+    figures.add("v12", lambda: final)
     figures.add("settle_us", settle)
     figures.add("release_us", release)
     figures.add("enbl_err_pct", enbl_error)
-    if with_final:
-        figures.add("v12_peak", lambda: np.max(v12))
+    figures.add("v12_peak", lambda: np.max(v12))
     figures.add("overshoot_pct", overshoot)
     figures.add("enbl_rises", rises_of(enbl))
     figures.add("rstn_rises", rises_of(rst_n))
@@ -340,11 +391,11 @@ def ramp(table, with_final=True, line_check=False):
 
 
 def ramp10(table):
-    return ramp(table, with_final=True)
+    return ramp(table)
 
 
 def ramp1ms(table):
-    return ramp(table, with_final=False, line_check=True)
+    return ramp(table, line_check=True)
 
 
 def box(temperature, values):
@@ -422,18 +473,24 @@ def vddok_ramp(table):
 
 
 def vddok_step(table):
+    """VDD_OK's delay on the fast step: the step is VDD's last departure from its plateau, VDD_OK
+    must be high when it starts, and the delay runs from VDD crossing the threshold that the slow
+    ramp measured to VDD_OK's first fall after the step's start."""
     t, vcc, vdd, vdd_ok = columns(table, "time", "vcc", "vdd", "vdd_ok")
 
     def step():
-        rises, falls = vdd_ok_falls(t, vcc, vdd, vdd_ok)
+        _, falls = vdd_ok_falls(t, vcc, vdd, vdd_ok)
         threshold = value_at(t, vdd, falls[0])
-        recovered = [time for time in rises if time > falls[0]]
-        if not recovered:
-            raise NotFound("VDD_OK never recovers after the slow ramp")
-        cross = first_crossing(t, vdd, threshold, "fall", after=recovered[0])
+        departures = crossings(t, vdd, vdd[0] - DIP_START_V, "fall")
+        if len(departures) < 2:
+            raise NotFound("VDD has no step after its slow ramp")
+        start = departures[-1]
+        if not is_high_at(t, vdd_ok, vcc, start):
+            raise NotFound("VDD_OK is not high when the step starts")
+        cross = first_crossing(t, vdd, threshold, "fall", after=start)
         if cross is None:
             raise NotFound("VDD never steps through the threshold")
-        step_falls = [time for time in falls if time > recovered[0]]
+        step_falls = [time for time in falls if time > start]
         if not step_falls:
             raise NotFound("VDD_OK never falls on the step")
         return max(0.0, step_falls[0] - cross) * 1e6, threshold
@@ -828,6 +885,8 @@ BENCHES = {
     "glitch": glitch, "sequence": sequence, "restart": restart, "enblq": enblq,
 }
 REPORTED = {"sequence": Sequence, "restart": Restart}
+# Benches whose table is a sweep, not one transient: tempco checks its own span.
+SWEPT = {"tempco"}
 
 DECIMALS = {
     "v12": 6, "v12_peak": 6, "fall_v": 5, "threshold_v": 5, "vccok_fall_v": 5, "vddok_fall_v": 5,
@@ -847,14 +906,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of a whole-monitor bench.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="folder holding BENCH.txt (default: $SIGNOFF_DIR)")
+    parser.add_argument("--deck", help="the deck that was run, whose tran line gives the stop time "
+                                       "(default: run.sp in that folder, as signoff writes it)")
     arguments = parser.parse_args(argv)
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("measure: no --dir and no SIGNOFF_DIR", file=sys.stderr)
         return 2
     path = os.path.join(folder, arguments.bench + ".txt")
+    deck = arguments.deck or os.path.join(folder, "run.sp")
     try:
         table = read_table(path)
+        if arguments.bench not in SWEPT:
+            check_stop(table, deck_stop_time(deck))
         rows = len(next(iter(table.values())))
         print(f"measure: {arguments.bench} from {path}, {rows} rows", file=sys.stderr)
         if arguments.bench in REPORTED:

@@ -39,7 +39,15 @@ def logic(t, supply, high_from, low_from=None):
     return np.where(high, supply, 0.0)
 
 
-def write_table(folder, bench, table):
+def write_deck(folder, stop_s):
+    """The deck as signoff writes it into a run's folder: here only its tran line, which gives the stop time."""
+    (folder / "run.sp").write_text(f"* bench\n.control\ntran 10n {stop_s / US:.6g}u 0 50n uic\n.endc\n.end\n")
+
+
+def write_table(folder, bench, table, deck=True):
+    """A bench's table, and (unless deck is False) a deck whose stop time is the table's end."""
+    if deck and "time" in table:
+        write_deck(folder, float(table["time"][-1]))
     names = list(table)
     header = " ".join(f"v({name})" if name not in ("time", "temp") and not name.startswith("i(") else name
                       for name in names)
@@ -145,8 +153,8 @@ def test_ramp_release_before_crossing_is_zero():
     result = measure.ramp1ms(table)
     assert result["release_us"] == 0.0
     assert result["settle_us"] == 0.0
-    assert set(result) == {"settle_us", "release_us", "enbl_err_pct", "overshoot_pct", "enbl_rises",
-                           "rstn_rises", "rstn_runt_pct", "line_pct"}
+    assert set(result) == {"v12", "settle_us", "release_us", "enbl_err_pct", "v12_peak", "overshoot_pct",
+                           "enbl_rises", "rstn_rises", "rstn_runt_pct", "line_pct"}
 
 
 def test_ramp_uses_end_of_ramp_at_2v7_corner():
@@ -163,7 +171,7 @@ def test_ramp_release_is_the_last_rise():
     assert measure.ramp10(table)["release_us"] == pytest.approx(18 - cross, abs=0.02)
 
 
-def test_ramp_enbl_error_uses_first_rise_and_sign_of_either_side():
+def test_ramp_enbl_error_is_the_worst_rise_and_either_sign():
     table = ramp_table(enbl_us=9.0)
     t, vcc = table["time"], table["vcc"]
     table["enbl"] = np.where(((t >= 9 * US) & (t < 10 * US)) | (t >= 30 * US), vcc, 0.0)
@@ -189,7 +197,7 @@ def test_ramp_without_release_prints_the_rest():
     assert set(result.missing) == {"release_us", "rstn_runt_pct"}
     table["enbl"] = np.zeros_like(table["time"])
     result = measure.ramp10(table)
-    assert set(result.missing) == {"release_us", "enbl_err_pct", "rstn_runt_pct"}
+    assert set(result.missing) == {"release_us", "settle_us", "enbl_err_pct", "rstn_runt_pct"}
     assert result["enbl_rises"] == 0
 
 
@@ -243,7 +251,7 @@ def test_ramp_runt_leaves_out_the_release_edge():
     t, vcc = table["time"], table["vcc"]
     # a slow release edge from 17 to 19 us is no runt
     table["rst_n"] = vcc * np.clip((t - 17 * US) / (2 * US), 0, 1)
-    assert measure.ramp10(table)["rstn_runt_pct"] <= measure.RUNT_LOW * 100
+    assert measure.ramp10(table)["rstn_runt_pct"] == 0.0
 
 
 def test_ramp_runt_ignores_vcc_under_the_floor():
@@ -803,3 +811,116 @@ def test_cli_enblq(tmp_path):
     values = figures(result.stdout)
     assert values["td_us"] == pytest.approx(2.5, abs=0.02)
     assert values["td_over_tau"] == pytest.approx(2.5, rel=0.04)
+
+
+# Waveforms that an earlier measurement passed although the circuit behind them fails; the tables
+# are tests/cases/hole_*.txt, written by tests/cases/gen_measure_holes.py.
+
+def run_case(tmp_path, case, bench, deck=None):
+    shutil.copy(CASES / case, tmp_path / f"{bench}.txt")
+    return run_cli(bench, "--dir", str(tmp_path), "--deck", str(deck or ROOT / "bench" / f"{bench}.sp"))
+
+
+def test_hole_run_cut_short_gives_no_figure(tmp_path):
+    result = run_case(tmp_path, "hole_ramp10_cut.txt", "ramp10")
+    assert result.returncode != 0
+    assert "run ends at 13 us, its deck stops at 51 us" in result.stderr
+    assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
+
+
+def test_hole_run_to_its_stop_time_is_read(tmp_path):
+    # the same case judged against a deck that stops at 13 us gives its figures
+    write_deck(tmp_path, 13 * US)
+    result = run_case(tmp_path, "hole_ramp10_cut.txt", "ramp10", deck=tmp_path / "run.sp")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["v12"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("deck", [None, "* a deck with no transient\n.end\n",
+                                  "* two transients\ntran 10n 51u\ntran 10n 20u\n", "* garbled\ntran 10n 51x\n"])
+def test_deck_missing_or_without_one_stop_time_fails(tmp_path, deck):
+    write_table(tmp_path, "ramp10", ramp_table(), deck=False)
+    if deck is not None:
+        (tmp_path / "run.sp").write_text(deck)
+    result = run_cli("ramp10", "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
+
+
+@pytest.mark.parametrize("word, value", [("51u", 51e-6), ("1041u", 1041e-6), ("0.5u", 0.5e-6), ("2e-6", 2e-6),
+                                         ("1.5meg", 1.5e6), ("10n", 1e-8), ("3890us", 3890e-6)])
+def test_spice_number(word, value):
+    assert measure.spice_number(word) == pytest.approx(value)
+
+
+def test_hole_ramp1ms_core_never_starts_has_no_settling_or_line(tmp_path):
+    result = run_case(tmp_path, "hole_ramp1ms_no_start.txt", "ramp1ms")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["v12"] == pytest.approx(0.35)
+    assert "settle_us" not in printed and "line_pct" not in printed
+    assert "no settle_us: ENBL is low at the end of the run" in result.stderr
+
+
+def test_ramp_final_out_of_tolerance_has_no_settling():
+    table = ramp_table()
+    table["v12"] = table["v12"] * 0.9
+    result = measure.ramp1ms(table)
+    assert "settle_us" not in result and "line_pct" not in result
+    assert "outside 6%" in result.missing["settle_us"]
+    # within the tolerance both are read
+    table["v12"] = table["v12"] / 0.9 * 0.95
+    assert "settle_us" in measure.ramp1ms(table)
+
+
+def test_hole_runt_plateau_never_under_2pct(tmp_path):
+    result = run_case(tmp_path, "hole_ramp10_runt_plateau.txt", "ramp10")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["rstn_runt_pct"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_runt_plateau_rising_then_held_then_released():
+    # RST_N follows 40% of VCC up, holds it, and is released at 18 us: the held level counts
+    table = ramp_table(release_us=18.0)
+    t, vcc = table["time"], table["vcc"]
+    table["rst_n"] = np.where(t >= 18 * US, vcc, 0.4 * np.minimum(vcc, 3.3 * np.clip((t - 12 * US) / US, 0, 1)))
+    assert measure.ramp10(table)["rstn_runt_pct"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_hole_enbl_second_rise_far_from_final(tmp_path):
+    result = run_case(tmp_path, "hole_ramp1ms_enbl_second_rise.txt", "ramp1ms")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["enbl_err_pct"] == pytest.approx(15.0, abs=0.01)
+    assert printed["enbl_rises"] == 2
+
+
+def test_enbl_error_worst_rise_in_either_order():
+    table = ramp_table(enbl_us=9.0)
+    t, vcc = table["time"], table["vcc"]
+    final = table["v12"][-1]
+    late = abs(1.2 * (1 - math.exp(-0.5)) - final) / final * 100
+    # the far rise first, then a near one; and a near rise first, then the far one
+    table["enbl"] = np.where(((t >= 9 * US) & (t < 10 * US)) | (t >= 30 * US), vcc, 0.0)
+    assert measure.ramp10(table)["enbl_err_pct"] == pytest.approx(late, rel=0.01)
+    table["v12"] = np.where(t < 25 * US, final, table["v12"])
+    table["v12"] = np.where((t >= 25 * US), pwl(t, [(0, final), (25, final), (29, 0.9 * final), (31, 0.9 * final),
+                                                      (35, final), (51, final)]), table["v12"])
+    assert measure.ramp10(table)["enbl_err_pct"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_hole_vddok_step_chatter_and_glitch_before_the_step(tmp_path):
+    result = run_case(tmp_path, "hole_vddok_step_chatter.txt", "vddok_step")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["threshold_v"] == pytest.approx(1.5, abs=1e-3)
+    assert printed["delay_us"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_vddok_step_needs_vdd_ok_high_at_the_step():
+    table = step_table(0.7)
+    t, vcc = table["time"], table["vcc"]
+    table["vdd_ok"] = np.where((t >= 150 * US) & (t < 165 * US), 0.0, table["vdd_ok"])
+    result = measure.vddok_step(table)
+    assert "delay_us" not in result
+    assert "not high when the step starts" in result.missing["delay_us"]
