@@ -3,13 +3,13 @@ PYTHON ?= python3
 CONFIG := signoff/needle_guard.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all powerup layout sizing test pytest signoff crossings plots clean
+.PHONY: all powerup layout sizing test pytest signoff account crossings plots clean
 
 all: powerup
 
-# Whole monitor at typical, with its power-up plot
+# Whole monitor at typical, with its power-up plot, on the drawn core (so the layouts come first)
 # A missed row is printed and does not stop the plot; a run that wrote no waveform does.
-powerup:
+powerup: layout
 	signoff sim $(CONFIG) ramp10 --corner tt --samples 0 --out build/powerup || echo "powerup: some rows missed at tt, see above"
 	$(PYTHON) doc/plot_powerup.py build/powerup build/powerup.png
 
@@ -78,7 +78,12 @@ mc: layout
 	    --out build/mc/$${bench}_$$corner || true; done; done
 	$(PYTHON) model/mc_summary.py build/mc build/mc/summary.txt
 
-test: layout sizing pytest signoff
+# CI's simulation account: runs and time of each bench in units of one ramp10 run at tt
+# (doc/ci_account.py), from the sign-off runs and, where `make` ran first, its power-up run
+account:
+	$(PYTHON) doc/ci_account.py build/signoff $(wildcard build/powerup) | tee build/ci_account.md
+
+test: layout sizing pytest signoff account
 
 clean:
 	rm -rf build
