@@ -532,6 +532,27 @@ Hysteresis read 20 mV high
    about 31 and 50 mV from the comparator alone. Cause: the comparator's delay of about 0.9 us acts on
    both edges. Fix: the vccok bench ramps at 2 mV/us through the trips, giving 29.8 and 44.0 mV.
 
+Measurements that passed a failing circuit
+   Symptom: bench/measure.py, read against the waveforms of a CI run of commit 692c18b on another
+   machine, printed passing figures for five kinds of failing waveform: in ss_cold sample 12 of
+   ramp1ms ENBL and RST_N never rose and the row startup still passed (settle_us 0, line_pct 0); an
+   earlier VDD_OK glitch or a chatter at the slow trip made vddok_step print a delay of 0; a RST_N
+   held at 40% of VCC, never under 2%, printed a runt of 0; a second ENBL rise on ramp1ms with the tap
+   15% off passed, since only the first rise was read; and a run cut short (a solver failure still
+   writes its table) printed a passing tap. Cause: settling and line were read against the run's own
+   final value with no check that the core regulates; vddok_step looked for the fall after VDD_OK's
+   recovery, not after the step; the runt window ended at RST_N's last sample under 2% of VCC; the
+   ENBL error read the first rise only; nothing compared the table's end with the deck's stop time.
+   Fix: settling and line need ENBL high at the end and V12 within 6% of 1.2 V (ramp1ms now prints
+   V12 too); the step is VDD's last departure from its plateau, with VDD_OK high at its start; the
+   runt window ends where RST_N last starts to rise before its release; the ENBL error is the worst
+   over every rise; a table that ends before its deck's tran stop time gives no figure. Each case is
+   a table in tests/cases/hole_*.txt (written by tests/cases/gen_measure_holes.py), which the old
+   measurement passed and the new one fails or reads right (tests/test_measure.py). On the runs of
+   this machine's tt benches (commit 692c18b's decks) the figures are unchanged but for the runt on
+   ramp10: 0.37% before, 0.01% now, since the old window took in the first samples of the release
+   edge itself.
+
 Layout
 ------
 
