@@ -59,8 +59,10 @@ set wr_vecnames
 save v(vcc_src) v(vcc) v(v06) v(enbl) v(xdut.xrelease.enbl_q)
 * every node starts discharged, as VCC at 0 V means; an operating point there can
 * converge to a false state through the kit's poly resistor model
-* 20 ns steps: a tenth of the smallest V06 constant that the review's figures give
-tran 10n 60u 0 20n uic
+* largest step 50 ns, a tenth of V06's constant at ff_hot (0.49 us): against 20 ns, td_over_tau moved from
+* 3.271 to 3.292 at ff_hot and from 4.269 to 4.286 at tt (0.7% and 0.6% of the limit of 3), at 35% less CPU
+* (development runs of this deck, drawn core, 2026-12-26)
+tran 10n 60u 0 50n uic
 wrdata enblq.txt v(vcc_src) v(vcc) v(v06) v(enbl) v(xdut.xrelease.enbl_q)
 .endc
 
