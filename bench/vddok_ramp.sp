@@ -21,7 +21,10 @@ needle-guard VDD_OK on a falling VDD ramp
 vcc_source vcc_src 0 pwl(0 0 1u 0 11u {vdd})
 rcc vcc_src vcc 10
 ccc vcc 0 1n
-vdd_source vdd_src 0 pwl(0 {vcore} 40u {vcore} {40u+(vcore-1.2)*100u} 1.2)
+* VDD falls from 30 us: VDD_OK is high by 14.0 (ff_hot) to 21.1 us (ss_cold sample 8; nominal and
+* samples 1 to 8 of each corner), and the fall from 40 us gave the same trip to 0.01 mV at tt and
+* ss_cold (0.1 us steps both)
+vdd_source vdd_src 0 pwl(0 {vcore} 30u {vcore} {30u+(vcore-1.2)*100u} 1.2)
 rdd vdd_src vdd 10
 cdd vdd 0 1n
 * the core rail is up when the run starts (uic below)
@@ -47,19 +50,33 @@ cl_vcc_ok_1v8 vcc_ok_1v8 0 20f
 cl_vdd_ok_1v8 vdd_ok_1v8 0 20f
 cl_vdd_por vdd_por 0 20f
 
+* step pacer, no part of the monitor: two 1 nF capacitors driven by a 0.7 us sine and cosine hold the
+* truncation-error control to steps of 0.09 us on average, at most 0.1 us, while VDD_OK is low during the
+* power-up (the steps the false solution of doc/failures.rst needs kept short), and let go once VDD_OK
+* is high or at 27 us, whichever comes first; after that the largest step on the tran line governs
+bpace_s ps 0 v=0.25*(1-tanh((v(vdd_ok)-0.5*v(vcc))/0.05))*(1-tanh((time-27u)/0.2u))*sin(2*pi*time/0.7u)
+bpace_c pc 0 v=0.25*(1-tanh((v(vdd_ok)-0.5*v(vcc))/0.05))*(1-tanh((time-27u)/0.2u))*cos(2*pi*time/0.7u)
+cpace_s ps 0 1n
+cpace_c pc 0 1n
+
 .control
 * one thread a run: CI runs one ngspice a core
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* VDD falls at 10 mV/us from 40 us
+* VDD falls at 10 mV/us from 30 us
 save v(vcc) v(vdd) v(vdd_ok)
 * every node starts discharged, as VCC at 0 V means; an operating point there can
 * converge to a false state through the kit's poly resistor model
-* largest step 0.1 us: 0.2 us moved the trip level by at most 0.06% at tt, ss_cold and ff_hot, but at 0.2 us
-* tt sample 2 fell into the false solution of doc/failures.rst (V12 at 4.3 V) in the CI run of commit
-* 497cd1f, and at 0.1 us it did not
-tran 10n 105u 0 0.1u uic
+* power-up at 0.1 us (the pacer above): at 0.2 us tt sample 2 fell into the false solution of
+* doc/failures.rst (V12 at 4.3 V) in the CI run of commit 497cd1f, and at 0.1 us it did not.
+* Largest step 0.25 us once VDD_OK is high, end at 82 us (VDD at 1.28 V, 100 mV under the row's lowest
+* trip): against the deck of 0.1 us to 105 us, the trip moved by at most 1.42 mV (tt; limit 2.4 mV, 1% of
+* the 0.24 V window) over the nominal and samples 1 to 8 of tt, ss_cold and ff_hot (tt 1.48117 to
+* 1.48259 V, ss_cold 1.47515 to 1.47603 V, ff_hot 1.48186 to 1.48258 V, tt sample 2 1.48509 to 1.48553 V,
+* every sample physical); 0.5 us moved ss_cold by 2.09 mV. Rows 1215 to 588 and Newton iterations 4869 to
+* 2916 at tt (ramp10 at tt: 3720), CPU 25.6 to 15.5 s side by side
+tran 10n 82u 0 0.25u uic
 wrdata vddok_ramp.txt v(vcc) v(vdd) v(vdd_ok)
 .endc
 

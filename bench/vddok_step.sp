@@ -21,7 +21,11 @@ needle-guard VDD_OK delay on a VDD step
 vcc_source vcc_src 0 pwl(0 0 1u 0 11u {vdd})
 rcc vcc_src vcc 10
 ccc vcc 0 1n
-vdd_source vdd_src 0 pwl(0 {vcore} 40u {vcore} {40u+(vcore-1.3)*100u} 1.3 {40u+(vcore-1.3)*200u} {vcore} 160u {vcore} 160.5u 1.3)
+* VDD at 10 mV/us from 30 us down to 1.3 V (the trip the step is timed against), back at 50 mV/us (no
+* figure reads the way back; VDD_OK is high again by 86.1 us), and the step at 105 us, 15 us after
+* VDD is back: against 40 us, 10 mV/us back and the step at 160 us, the delay and the trip were the same
+* at tt, ss_cold and ff_hot (0.871, 1.065 and 0.772 us)
+vdd_source vdd_src 0 pwl(0 {vcore} 30u {vcore} {30u+(vcore-1.3)*100u} 1.3 {30u+(vcore-1.3)*120u} {vcore} 105u {vcore} 105.5u 1.3)
 rdd vdd_src vdd 10
 cdd vdd 0 1n
 * the core rail is up when the run starts (uic below)
@@ -52,11 +56,14 @@ cl_vdd_por vdd_por 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* VDD at 10 mV/us down to 1.3 V and back, then a 1 V/us step at 160 us
+* VDD at 10 mV/us down to 1.3 V and back, then a 1 V/us step at 105 us
 save v(vcc) v(vdd) v(vdd_ok)
 * every node starts discharged, as VCC at 0 V means; an operating point there can
 * converge to a false state through the kit's poly resistor model
-tran 10n 175u 0 0.1u uic
+* largest step 0.1 us, end 10 us after the step: the delay is not converged at 0.1 us (ss_cold: 1.065 us,
+* 1.093 us at 0.05 us, 1.069 us with Gear integration), and 0.25 us after the power-up moved it to 0.916 us,
+* so the step stays; rows 1901 to 1313 and Newton iterations 6518 to 5410 at ss_cold
+tran 10n 115u 0 0.1u uic
 wrdata vddok_step.txt v(vcc) v(vdd) v(vdd_ok)
 .endc
 
