@@ -39,6 +39,11 @@ save v(vcc) v(enbl) v(lv2_shifted) v(lv2)
 * converge to a false state through the kit's poly resistor model
 * largest step 0.4 us: against 0.2 us the overdrive moved by at most 0.33% (first sample at tt, ss_cold
 * and ff_hot), and 0.8 us against 0.4 us by 0.6%; 0.4 us keeps the last high point within 0.08 mV
+* end the run once ENBL has fallen after the ramp started (the rest of the ramp only waits; a run whose
+* ENBL never falls still runs to 240 us and prints no figure): against the full run, all 90 samples
+* (30 at each corner) gave the same overdrive to the last printed digit, 7.08 to 19.39 mV; first samples
+* 692 -> 360 rows at tt, 703 -> 341 at ss_cold, 672 -> 396 at ff_hot; signoff CPU 606 -> 394 s for the 90 runs
+stop when time > 40u when v(enbl) < 0.3
 tran 20n 240u 0 0.4u uic
 
 * find the added voltage at the last moment ENBL was high, once the ramp has started

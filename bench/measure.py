@@ -664,14 +664,14 @@ POR_SEQ_JUDGED_US = 30
 
 # Times in us of the restart deck's stimulus (bench/restart.sp), as above.
 RESTART_RESTARTS = (
-    ("power_up", 1, 11, 40),
-    ("restart_0v5_10us", 93, 103, 135),
-    ("restart_1v0_10us", 188, 198, 230),
-    ("restart_1v5_10us", 283, 293, 325),
+    ("power_up", 1, 11, 33),
+    ("restart_0v5_10us", 86, 96, 118),
+    ("restart_1v0_10us", 171, 181, 203),
+    ("restart_1v5_10us", 256, 266, 288),
 )
 RESTART_LEVELS = (
-    ("vcc_src", 30, "vdd"), ("vcc_src", 70, 0.5), ("vcc_src", 165, 1.0), ("vcc_src", 260, 1.5),
-    ("vcc_src", 325, "vdd"), ("vdd_src", 325, "vcore"),
+    ("vcc_src", 25, "vdd"), ("vcc_src", 61, 0.5), ("vcc_src", 146, 1.0), ("vcc_src", 231, 1.5),
+    ("vcc_src", 288, "vdd"), ("vdd_src", 288, "vcore"),
 )
 
 
@@ -778,11 +778,11 @@ class Sequence:
         self.low_while("enbl_low", ("vdd_ok", "rst_n"), judged, "ENBL low")
 
     def ramps(self):
-        """The schedule, each ramp's release and the taps after the power-up."""
+        """The schedule, each ramp's release and the taps at the end of the power-up's hold."""
         self.check_schedule()
         for restart in self.restarts:
             self.restart(*restart)
-        self.taps("power_up.taps", 40)
+        self.taps("power_up.taps", self.restarts[0][3])
 
     def run(self):
         self.ramps()
@@ -849,7 +849,7 @@ class Restart(Sequence):
         self.ramps()
         self.vcc_low()
         self.reference_invalid()
-        self.taps("end.taps", 325)
+        self.taps("end.taps", self.restarts[-1][3])
         figures = Figures()
         figures.add("errors", lambda: len(self.failures))
         figures.add("release_worst_us", self.worst_release)

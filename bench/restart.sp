@@ -20,13 +20,20 @@ needle-guard restarts from a partly discharged VCC
 
 * supplies through 10 Ohm, 1 nF on each pin
 * times match RESTART_RESTARTS and RESTART_LEVELS in bench/measure.py
-* power-up ramp 1 to 11 us, then 10 us ramps from 0.5, 1.0 and 1.5 V at 93, 188 and 283 us,
-* each after 50 us at its level
+* power-up ramp 1 to 11 us, then 10 us ramps from 0.5, 1.0 and 1.5 V at 86, 171 and 256 us,
+* each after a 3 us fall and 50 us at its level
+* each stay at VCC ends 22 us after its ramp: the checks want every flag high for the last 5 us,
+* from 17 us after the ramp, and the latest release seen is 12.9 us after it (ss_cold sample 12).
+* Against the stays of 29 and 32 us before (the same deck otherwise): tt nominal 3606 -> 3433 rows,
+* 0 errors, latest release 6.920 us both; all 30 ss_cold samples the same count and the same FAIL
+* lines (sample 12: 14, their times 27 or 37 us earlier; 3, 8, 10, 11, 13, 18, 21, 27: 1 or 2),
+* 112141 -> 110285 rows; each restart's release moved by -0.38 to +0.32 us (mean under 0.04 us),
+* the power-up's not at all
 vcc_source vcc_src 0 pwl(
 + 0 0 1u 0 11u {vdd}
-+ 40u {vdd} 43u 0.5 93u 0.5 103u {vdd}
-+ 135u {vdd} 138u 1.0 188u 1.0 198u {vdd}
-+ 230u {vdd} 233u 1.5 283u 1.5 293u {vdd})
++ 33u {vdd} 36u 0.5 86u 0.5 96u {vdd}
++ 118u {vdd} 121u 1.0 171u 1.0 181u {vdd}
++ 203u {vdd} 206u 1.5 256u 1.5 266u {vdd})
 rcc vcc_src vcc 10
 ccc vcc 0 1n
 
@@ -56,6 +63,11 @@ cl_vdd_por vdd_por 0 20f
 
 * a tight truncation-error control keeps ngspice's Newton steps out of res_xhigh_po's negative-resistance
 * branch (hundreds of volts across a strip) at the start-up's fast edges (false solutions at ss_cold)
+* Still needed: without it, 30 ss_cold samples of a development copy (earlier timing, 325 us) took
+* 1320 s of CPU against 3868 s, but sample 8 fell into the false solution at 203 us (taps at -1.03 V,
+* VCC 32 mV above its source, 21 wrong states against 1), and samples 3, 11, 18, 21 and 29 changed
+* their FAIL lines (releases moving across the 10 us deadline); trtol=2 and trtol=3 gave sample 8
+* two wrong states against one
 .option trtol=1
 * 1 TOhm from every node to VSS (1 pA/V, far under any current the checks read): in ss_cold sample 23
 * of the restart bench the solver stalled for over 30 minutes at 107 us, as LOOP_OK came up after the
@@ -71,7 +83,7 @@ save v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(v12) v(v10) v(v08) v(v06) v(v05) v(v0
 + v(enbl) v(vcc_ok) v(vdd_ok) v(rst_n) v(rstn_1v8)
 * every node starts discharged, as VCC at 0 V means; an operating point there can
 * converge to a false state through the kit's poly resistor model
-tran 10n 325u 0 0.5u uic
+tran 10n 288u 0 0.5u uic
 wrdata restart.txt v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(v12) v(v10) v(v08) v(v06) v(v05) v(v04)
 + v(enbl) v(vcc_ok) v(vdd_ok) v(rst_n) v(rstn_1v8)
 .endc

@@ -613,8 +613,25 @@ def test_sequence_lines_are_not_figures():
 
 # restart
 
+RESTART_RAMP_STARTS = {name: start for name, start, _, _ in measure.RESTART_RESTARTS}
+RESTART_HELD_V = {"restart_0v5_10us": 0.5, "restart_1v0_10us": 1.0, "restart_1v5_10us": 1.5}
+
+
 def ideal_restart(vdd=3.3):
-    return ideal_sequence(vdd, deck="restart", stop_us=325)
+    return ideal_sequence(vdd, deck="restart", stop_us=measure.RESTART_RESTARTS[-1][3])
+
+
+def restart_crossing(name):
+    """Time in us at which a restart's 10 us ramp from its level to 3.3 V crosses 2.7 V."""
+    level = RESTART_HELD_V[name]
+    return RESTART_RAMP_STARTS[name] + 10 * (2.7 - level) / (3.3 - level)
+
+
+def test_restart_schedule_follows_the_deck():
+    table = ideal_restart()
+    measure.Restart(table).check_schedule()
+    stop = re.search(r"^tran \S+ (\S+)u ", (ROOT / "bench" / "restart.sp").read_text(), re.M)
+    assert float(stop.group(1)) == measure.RESTART_RESTARTS[-1][3]
 
 
 @pytest.mark.parametrize("vdd", [3.3, 2.7, 3.6])
@@ -626,13 +643,11 @@ def test_restart_ideal_monitor_has_no_error(vdd):
     assert checked > 20
 
 
-@pytest.mark.parametrize("ramp_start, late_us, name", [
-    (93, 11, "restart_0v5_10us"), (188, 10.5, "restart_1v0_10us"), (283, 12, "restart_1v5_10us")])
-def test_restart_late_release_is_one_error(ramp_start, late_us, name):
+@pytest.mark.parametrize("late_us, name", [
+    (11, "restart_0v5_10us"), (10.5, "restart_1v0_10us"), (12, "restart_1v5_10us")])
+def test_restart_late_release_is_one_error(late_us, name):
     table = ideal_restart()
-    level = {93: 0.5, 188: 1.0, 283: 1.5}[ramp_start]
-    cross = ramp_start + 10 * (2.7 - level) / (3.3 - level)
-    spoil(table, "rst_n", ramp_start, cross + late_us, False)
+    spoil(table, "rst_n", RESTART_RAMP_STARTS[name], restart_crossing(name) + late_us, False)
     figures, failures, _ = measure.sequence_report(table, measure.Restart)
     assert [line.split(":")[0] for line in failures] == [f"FAIL {name}.release"]
     assert figures["errors"] == 1
@@ -642,16 +657,15 @@ def test_restart_late_release_is_one_error(ramp_start, late_us, name):
 def test_restart_worst_release_picks_the_latest_either_order():
     for first, second in ((3.0, 7.0), (7.0, 3.0)):
         table = ideal_restart()
-        for start, level, late in ((93, 0.5, first), (188, 1.0, second)):
-            cross = start + 10 * (2.7 - level) / (3.3 - level)
-            spoil(table, "rst_n", start, cross + late, False)
+        for name, late in (("restart_0v5_10us", first), ("restart_1v0_10us", second)):
+            spoil(table, "rst_n", RESTART_RAMP_STARTS[name], restart_crossing(name) + late, False)
         figures, _, _ = measure.sequence_report(table, measure.Restart)
         assert figures["release_worst_us"] == pytest.approx(7.0, abs=0.15)
 
 
 def test_restart_without_a_release_has_no_worst():
     table = ideal_restart()
-    spoil(table, "rst_n", 93, 140, False)
+    spoil(table, "rst_n", 86, 125, False)
     figures, _, _ = measure.sequence_report(table, measure.Restart)
     assert "release_worst_us" not in figures
     assert "restart_0v5_10us" in figures.missing["release_worst_us"]
@@ -659,8 +673,8 @@ def test_restart_without_a_release_has_no_worst():
 
 def test_restart_flag_high_with_vcc_low_and_enbl_chatter():
     table = ideal_restart()
-    spoil(table, "vcc_ok", 250, 260, True)
-    spoil(table, "enbl", 310, 312, False)
+    spoil(table, "vcc_ok", 225, 235, True)
+    spoil(table, "enbl", 276, 278, False)
     _, failures, _ = measure.sequence_report(table, measure.Restart)
     assert [line.split(":")[0] for line in failures] == ["FAIL vcc_low.vcc_ok", "FAIL enbl_low.vdd_ok",
                                                          "FAIL enbl_low.rst_n"]
@@ -673,7 +687,7 @@ def test_restart_refuses_the_sequence_schedule():
 
 def test_cli_restart_prints_failures_then_count(tmp_path):
     table = ideal_restart()
-    spoil(table, "rst_n", 250, 252, True)
+    spoil(table, "rst_n", 225, 227, True)
     write_table(tmp_path, "restart", table)
     result = run_cli("restart", "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
