@@ -317,6 +317,57 @@ Time steps of the whole-monitor decks
    VDD_OK never high); that sample at 0.1 us, or at 0.2 us without the release's new bias reset,
    gave a physical run, so the deck is back at 0.1 us.
 
+CI over its time on a slower machine
+   Symptom: a clean-clone CI run of commit 692c18b on another 8-core machine ended SIGNOFF FAIL after
+   4,570 s: the sequence at tt ran past signoff's 30-minute time-out, so function_tt had no value. One
+   ramp10 run at tt took 37 s there against about 15 s on the machine of the earlier CI runs; counted
+   in ramp10 runs at tt, CI's simulation was about 950 of them (restart 392, ramp1ms 148, the
+   sequence more than 141, vddok_ramp 91, ramp10 86, enbl_od 37), against the 300 that a 2-core
+   machine allows. On this machine, one run each at tt of the decks of commit 692c18b (eight at a
+   time, 2026-12-26): ramp10 28 s, restart 120 s, ramp1ms 49 s, vddok_ramp 32 s, the sequence 1421 s.
+   Cause: the sequence's 500 kHz core clock is an analog pulse source whose 5 ns edges, under
+   ``trtol=1``, cost about 20 time points each, 80% of its 86,058 rows; the other decks spend their
+   steps where nothing moves (ramp1ms, vddok_ramp) or at the start-ups and falls under ``trtol=1``
+   (restart). Fix, one deck at a time, each compared before and after (the comparisons are in the
+   decks' comments): vddok_ramp's and vddok_step's waits shortened, and vddok_ramp's steps held at
+   0.1 us only through the power-up by a step pacer; restart's stays at VCC shortened to 22 us after
+   each ramp; enbl_od ends once ENBL has fallen; enblq at a 50 ns step. The sequence: see the deck.
+   Attempts not kept:
+
+   * restart without ``.option trtol=1`` (30 ss_cold samples of a development copy on the 325 us
+     timing): 1320 s of CPU against 3868 s, but sample 8 fell into the false solution at 203 us,
+     right after the restart from 1.0 V (taps at -1.03 V, VCC 32 mV above its source, 21 wrong states
+     against 1; no node passed the measurement's 10 V limit, so it still counted), and samples 3, 11,
+     18, 21 and 29 changed their FAIL lines, releases moving across the 10 us deadline; trtol=2 and
+     trtol=3 gave sample 8 two wrong states against one. The option stays until the amplifier's
+     nulling resistor no longer leads the solver there.
+   * ramp1ms cheaper: a 2 us step (half the CPU) moved the ENBL error by 0.15 to 0.19 points at tt
+     and ff_hot; ``trtol=1`` with 2 or 5 us steps was hardly cheaper; Gear at 5 us fell into the
+     false solution in tt sample 3 (V12 at -1054 V at 741 us); Gear at 2 us was 29% cheaper with no
+     false solution in 25 runs, but moved the ENBL error by 0.2 to 0.5 points in some samples; the
+     trapezoidal rule with 0.5 us steps held only through the start-up missed by 1.19 points at tt
+     sample 3. The deck itself is not converged there (open item ramp1ms_time_step), so no change
+     could be held to the 0.1-point rule, and it stays as it was.
+   * vddok_ramp at 0.5 us after the power-up moved the ss_cold trip by 2.09 mV (rule 2.4 mV, kept
+     at 0.25 us), and Gear at 0.5 us moved tt by 3.1 mV; vddok_step at 0.25 us after the power-up moved
+     its ss_cold delay from 1.065 to 0.916 us, so it stays at 0.1 us.
+   * tempco with 30 us runs a temperature: V12 not settled at 115 C, and no cheaper.
+
+   Seen on the way: a copied run folder must carry signoff's ``spice/.spiceinit`` (``ngbehavior=hsa``
+   and ``numdgt=10`` among others); without it tt's ENBL error on ramp1ms read 5.58 against 5.31%
+   and ss_cold sample 12 started.
+
+Step of ramp1ms and vddok_step not converged
+   Symptom: ramp1ms at tt gives an ENBL error of 5.314% at its 0.5 us step, against 5.547% with Gear
+   at 0.25 us, which agrees with the trapezoidal rule at 0.25 and 0.15 us (5.539, 5.475%); 4.116 against
+   4.174% at ff_hot and 2.025 against 2.045% at ss_cold; at tt sample 3 ENBL rises twice (3.41%) where
+   the reference rises once (3.77%). A change of the matrix solver alone (KLU for Sparse) moved tt by
+   0.42 points. vddok_step's delay at ss_cold is 1.065 us at 0.1 us, 1.093 us at 0.05 us and 1.069 us
+   with Gear. Cause: ENBL rises about 1.5 us after the hold lets go of X, while V12 still rings; the
+   trapezoidal rule makes LOOP_OK dip to -0.53 V there, where Gear shows no dip, which shifts the delay
+   chain in enbl_cmp. Fix: none yet; both are open items (ramp1ms_time_step, vddok_step_time_step),
+   as ramp10's step is. Runs: development copies of the decks of commit 692c18b, 2026-12-26.
+
 Comparators, dividers and release
 ---------------------------------
 
