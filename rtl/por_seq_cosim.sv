@@ -12,11 +12,13 @@
 // d_cosim runs Icarus or Verilator; Verilator's vlnggen reorders scalar ports, so the
 // ports are packed into one input vector and one output vector whose bit order is fixed
 // here. The defaults are the values for the whole-monitor bench, which clocks por_seq at
-// 500 kHz (a slower clock would cost ngspice fewer breakpoints, a faster one more): a
-// 2-cycle hold (4 us; with the two synchroniser edges the core leaves reset 8 to 10 us after
-// RSTN_1V8 rises, inside the 11.5 us the sequence allows after the VDD dip) and a
-// 2000-cycle watchdog (4 ms, against the 1.06 ms of a 1 ms VCC ramp plus the monitor's
-// release). A product instance uses por_seq itself, with its own defaults (24 MHz).
+// 500 kHz (a sine read at mid-rail, which sets no breakpoint in ngspice; 50 kHz through the
+// sequence's quiet spans, where the logic only counts the watchdog): a 2-cycle hold (4 us;
+// with the two synchroniser edges the core leaves reset 8 to 10 us after RSTN_1V8 rises,
+// inside the 11.5 us the sequence allows after the VDD dip) and a 2000-cycle watchdog (4 ms
+// at 500 kHz, against the 1.06 ms of a 1 ms VCC ramp plus the monitor's release; with the
+// slowed clock it sees about 55 edges there). A product instance uses por_seq itself, with
+// its own defaults (24 MHz).
 module por_seq_cosim #(
   parameter int HOLD_CYCLES = 2,
   parameter int WDOG_CYCLES = 2000

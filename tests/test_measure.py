@@ -533,6 +533,22 @@ def spoil(table, name, start_us, stop_us, high, value=None):
     ("flag_vcc", 73, 74, True, "vdd_dip.cleared.flag_vcc"),
     ("flag_ref", 2000, 2001, True, "restarts.flags.flag_ref"),
     ("flag_vcc", 340, 341, False, "fast_off.flags.flag_vcc"),
+    ("vcc_ok", 88, 89, True, "vcc_dip.low.vcc_ok"),
+    ("rstn_1v8", 230, 232, True, "vdd_low_restart.never_high.rstn_1v8"),
+    ("core_rst_n", 71, 72, False, "vdd_dip.recovered.core_rst_n"),
+    ("core_rst_n", 126, 127, False, "vcc_dip.recovered.core_rst_n"),
+    ("core_rst_n", 191, 192, False, "vcc_off.released.core_rst_n"),
+    ("core_rst_n", 286, 287, False, "vdd_low_restart.recovered.core_rst_n"),
+    ("core_rst_n", 346, 347, False, "fast_off.released.core_rst_n"),
+    ("core_rst_n", 536, 537, False, "restart_1v0_10us.released.core_rst_n"),
+    ("core_rst_n", 3886, 3887, False, "restart_1v5_1ms.released.core_rst_n"),
+    ("flag_vdd", 73, 74, True, "vdd_dip.cleared.flag_vdd"),
+    ("flag_vcc", 115, 116, False, "vcc_dip.flags.flag_vcc"),
+    ("flag_vcc", 126, 127, True, "vcc_dip.cleared.flag_vcc"),
+    ("flag_vdd", 275, 276, False, "vdd_low.flags.flag_vdd"),
+    ("flag_ref", 275, 276, True, "vdd_low.flags.flag_ref"),
+    ("flag_vdd", 289.2, 289.6, True, "vdd_low.cleared.flag_vdd"),
+    ("flag_vcc", 351, 352, True, "fast_off.cleared.flag_vcc"),
 ])
 def test_sequence_catches_each_wrong_state(name, start, stop, high, check):
     table = ideal_sequence()
