@@ -331,7 +331,15 @@ CI over its time on a slower machine
    (restart). Fix, one deck at a time, each compared before and after (the comparisons are in the
    decks' comments): vddok_ramp's and vddok_step's waits shortened, and vddok_ramp's steps held at
    0.1 us only through the power-up by a step pacer; restart's stays at VCC shortened to 22 us after
-   each ramp; enbl_od ends once ENBL has fallen; enblq at a 50 ns step. The sequence: see the deck.
+   each ramp; enbl_od ends once ENBL has fallen; enblq at a 50 ns step. The sequence keeps its
+   schedule, events and checks: its clock is a sine read at mid-rail, which sets no breakpoint,
+   rising at the old edges and slowed to 50 kHz through the quiet spans (the watchdog counts there
+   and nothing else), the sensor's controls have 0.2 us edges, and step pacers (capacitors driven
+   in quadrature by B sources, no part of the monitor) hold the old 0.5 us step, and 0.2 us over
+   each 10 us ramp's release, while elsewhere the step may grow to 5 us: 1421 to 366 s of CPU at tt
+   (86,058 to 12,357 rows, 0 wrong states), 1189 to 381 s at ss_cold run side by side (the same two
+   FAIL lines), 314 s at ff_hot (0). ngspice sets trtol=1 itself in a deck with XSPICE devices, so the
+   rest, about 10,000 rows at every corner, is the monitor's own edges at trtol=1.
    Attempts not kept:
 
    * restart without ``.option trtol=1`` (30 ss_cold samples of a development copy on the 325 us
@@ -352,6 +360,11 @@ CI over its time on a slower machine
      at 0.25 us), and Gear at 0.5 us moved tt by 3.1 mV; vddok_step at 0.25 us after the power-up moved
      its ss_cold delay from 1.065 to 0.916 us, so it stays at 0.1 us.
    * tempco with 30 us runs a temperature: V12 not settled at 115 C, and no cheaper.
+   * the sequence with a 100 kHz clock and a re-timed schedule (hold of 1 cycle, watchdog of 400):
+     14,563 rows, no cheaper, and in the event with VDD at 1.45 V VCC_OK falls only 4.9 to 5.8 us
+     after VDD_OK, so a clock slower than about 2.4 us loses flag_vdd there; pacing the 1 ms ramps
+     by VCC band cost more rows than trtol=1 alone; no fine pacer over the releases moved tt's
+     releases by up to 0.3 us.
 
    Seen on the way: a copied run folder must carry signoff's ``spice/.spiceinit`` (``ngbehavior=hsa``
    and ``numdgt=10`` among others); without it tt's ENBL error on ramp1ms read 5.58 against 5.31%
