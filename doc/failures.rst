@@ -365,6 +365,8 @@ CI over its time on a slower machine
      after VDD_OK, so a clock slower than about 2.4 us loses flag_vdd there; pacing the 1 ms ramps
      by VCC band cost more rows than trtol=1 alone; no fine pacer over the releases moved tt's
      releases by up to 0.3 us.
+   * the sequence with ngspice's KLU solver in place of Sparse: about 12% faster at tt (0 wrong
+     states) but 22 wrong states at ss_cold against 2.
 
    Seen on the way: a copied run folder must carry signoff's ``spice/.spiceinit`` (``ngbehavior=hsa``
    and ``numdgt=10`` among others); without it tt's ENBL error on ramp1ms read 5.58 against 5.31%
