@@ -23,6 +23,10 @@ LOGIC_FLOOR_V = 1.0
 SETTLE_BAND = 0.02
 # A runt of RST_N is judged against VCC, only where VCC is at the logic floor or above.
 RUNT_FLOOR_V = LOGIC_FLOOR_V
+# The release edge is at most this long, and a dip of RST_N along it smaller than this fraction
+# of VCC is a kink of the edge, not a runt that fell back (a 0.2% dip was seen at ss_cold).
+RUNT_EDGE_S = 1e-6
+RUNT_EDGE_KINK = 0.02
 RELEASE_DEADLINE_S = 10e-6
 TAP_TOLERANCE = 0.06
 TAP_NOMINALS = (("v12", 1.2), ("v10", 1.0), ("v08", 0.8), ("v06", 0.6), ("v05", 0.5), ("v04", 0.4))
@@ -355,16 +359,18 @@ def ramp(table, line_check=False):
         return lambda: len(logic_edges(t, signal, vcc)[0])
 
     def runt():
-        """Highest RST_N, in % of VCC, before the release edge. The edge starts at the last
-        sample before the release crossing from which RST_N rises (as a fraction of VCC) at
-        every sample: a level that RST_N holds, or from which it falls back, lies before it."""
+        """Highest RST_N, in % of VCC, before the release edge. The edge is followed back from
+        the release crossing while RST_N (as a fraction of VCC) falls, or rises by less than a
+        kink's RUNT_EDGE_KINK, for at most RUNT_EDGE_S: a level that RST_N holds longer, or
+        from which it falls back further, lies before the edge and counts."""
         time = release_at()
         judged = np.nonzero((t < time) & (vcc >= RUNT_FLOOR_V))[0]
         if not judged.size:
             return 0.0
         ratio = rst_n / np.maximum(vcc, RUNT_FLOOR_V)
         start = int(judged[-1])
-        while start > judged[0] and ratio[start - 1] < ratio[start]:
+        while (start > judged[0] and ratio[start - 1] <= ratio[start] + RUNT_EDGE_KINK
+               and time - t[start - 1] <= RUNT_EDGE_S):
             start -= 1
         before = judged[judged < start]
         if not before.size:

@@ -611,7 +611,10 @@ Measurements that passed a failing circuit
    ENBL error read the first rise only; nothing compared the table's end with the deck's stop time.
    Fix: settling and line need ENBL high at the end and V12 within 6% of 1.2 V (ramp1ms now prints
    V12 too); the step is VDD's last departure from its plateau, with VDD_OK high at its start; the
-   runt window ends where RST_N last starts to rise before its release; the ENBL error is the worst
+   runt window ends where RST_N last starts to rise before its release (followed back at most 1 us,
+   through kinks of the edge under 2% of VCC: without that, a 0.2% dip on the release edge at 35% of
+   VCC in ss_cold samples 1, 4 and 26 read as runts of 29 to 35% in a CI run of commit f01d1b6); the
+   ENBL error is the worst
    over every rise; a table that ends before its deck's tran stop time gives no figure. Each case is
    a table in tests/cases/hole_*.txt (written by tests/cases/gen_measure_holes.py), which the old
    measurement passed and the new one fails or reads right (tests/test_measure.py). On the runs of

@@ -954,3 +954,14 @@ def test_vddok_step_needs_vdd_ok_high_at_the_step():
     result = measure.vddok_step(table)
     assert "delay_us" not in result
     assert "not high when the step starts" in result.missing["delay_us"]
+
+
+def test_runt_kink_on_the_release_edge_is_no_runt():
+    # a release edge that stalls with a 0.2% dip at 35% of VCC, as seen at ss_cold: no runt
+    table = ramp_table(release_us=18.0)
+    t, vcc = table["time"], table["vcc"]
+    table["rst_n"] = vcc * pwl(t, [(0, 0), (17.95, 0), (17.96, 0.354), (17.97, 0.352), (18.0, 1.0), (51, 1.0)])
+    assert measure.ramp10(table)["rstn_runt_pct"] == pytest.approx(0.0, abs=1e-6)
+    # a fall back by 10% of VCC on the way up is a runt
+    table["rst_n"] = vcc * pwl(t, [(0, 0), (17.95, 0), (17.96, 0.35), (17.97, 0.25), (18.0, 1.0), (51, 1.0)])
+    assert measure.ramp10(table)["rstn_runt_pct"] == pytest.approx(35.0, abs=0.1)
