@@ -2,7 +2,8 @@
 """CI's simulation account: the runs and time of each bench, in units of one ramp10 run at tt.
 
 Reads run folders under the given build folders (build/signoff/CONFIG/spec/BENCH/CASE for a
-signoff run, build/powerup/spec/ramp10/tt for `make`): each run's time is from its command file
+signoff run, build/signoff/CONFIG/faults/FAULT/run/spec/BENCH/CASE for its planted faults,
+build/powerup/spec/ramp10/tt for `make`): each run's time is from its command file
 (run.log.cmd, or command.log.cmd for a command bench, written when the run starts) to its log's
 last write (run.log or command.log, when it ends). Every
 simulation runs one ngspice thread, and signoff runs at most one per core, so a run's time is the
@@ -59,7 +60,9 @@ def find_runs(roots):
             if "spec" not in parts or len(parts) < parts.index("spec") + 3:
                 continue
             at = parts.index("spec")
-            config = parts[at - 1] if at > 0 else os.path.basename(os.path.abspath(root))
+            config = parts[0] if at > 0 else os.path.basename(os.path.abspath(root))
+            if "faults" in parts[:at] and parts.index("faults") + 1 < at:
+                config += ", fault " + parts[parts.index("faults") + 1]
             bench, case = parts[at + 1], os.sep.join(parts[at + 2:])
             runs.setdefault((config, bench), {})[case] = run_seconds(folder, names[0])
             found += 1

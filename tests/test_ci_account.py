@@ -111,3 +111,11 @@ def test_log_older_than_its_start_fails(tmp_path):
     result = run_cli(tmp_path)
     assert result.returncode != 0
     assert "older" in result.stderr
+
+
+def test_fault_runs_are_named_by_their_fault(tmp_path):
+    make_run(tmp_path, "needle_guard", "ramp10", "tt", 20)
+    make_run(tmp_path / "needle_guard" / "faults" / "trim", "run", "ramp10", "tt", 30)
+    rows, _, total = ci_account.account(ci_account.find_runs([tmp_path]))
+    assert {row[0] for row in rows} == {"needle_guard", "needle_guard, fault trim"}
+    assert total == pytest.approx(2.5)
