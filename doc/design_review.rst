@@ -104,8 +104,9 @@ Review of the first cut and of the revised plan
 
 The first cut was reviewed from its netlists, the power-up waveforms of ramp10 at the three corners,
 its pending list and its CI run times (FC rows); the revised plan for start-up, drawn core, model,
-reset logic and CI time was reviewed by hand from its figures (DR13 to DR18). Rows named here are
-those of ``signoff/needle_guard.toml``; results are those of the CI run named in the README.
+reset logic and CI time was reviewed by hand from its figures (DR13 to DR18, and DR23 on CI
+time). Rows named here are those of ``signoff/needle_guard.toml``; results are those of the CI run
+named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +231,17 @@ those of ``signoff/needle_guard.toml``; results are those of the CI run named in
      - Minor
      - The row is relative to each sample's own final value.
      - startup_overshoot, startup_overshoot_mismatch
+   * - DR23
+     - CI's budget did not close and was measured in minutes: on another 8-core machine the
+       sequence ran past signoff's 30-minute time-out, and a 2-core machine allows 120 minutes.
+     - Serious
+     - CI's simulation is counted in units of one ramp10 run at tt of the same run
+       (doc/ci_account.py, the README's account). The sequence's clock no longer sets breakpoints
+       and its steps grow where nothing moves (about a third of its CPU); vddok_ramp, vddok_step and
+       restart wait less; enbl_od ends once ENBL has fallen; enblq runs at 50 ns. Not closed: the
+       total and the longest run stand in the README's account and in signoff/pending (ci_time).
+       restart keeps ``trtol=1`` (without it one ss_cold sample fell into the false solution of
+       FC3 and five changed their wrong states), which costs about 4 units a run over 90 runs, and
+       no cheaper ramp1ms held its figures within 1% of the window, since its own step is not
+       converged (ramp1ms_time_step).
+     - the README's CI account; ci_time in signoff/pending
