@@ -81,7 +81,8 @@ mc: layout
 # CI's simulation account: runs and time of each bench in units of one ramp10 run at tt
 # (doc/ci_account.py), from the sign-off runs and, where `make` ran first, its power-up run
 account:
-	$(PYTHON) doc/ci_account.py build/signoff $(wildcard build/powerup) | tee build/ci_account.md
+	$(PYTHON) doc/ci_account.py build/signoff $(wildcard build/powerup) > build/ci_account.md
+	cat build/ci_account.md
 
 test: layout sizing pytest signoff account
 
