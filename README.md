@@ -130,6 +130,15 @@ which is not a sign-off. logic_bench and the flow rows are the reset logic's, ru
 | vccok_hysteresis | at least 25, at most 75 | 38.06 mV (ss_cold) | 38.186 mV | ss_cold | met on the schematic |
 | vddok_hysteresis | at least 15, at most 45 | 33.219 mV (ff_hot) | 33.339 mV | ff_hot | met on the schematic |
 
+The CI run of commit 3d900d7 (its account is under Commands) gave the same verdicts and the same
+figures as the extracted column above but for these: vddok_fall 1.476 V and vddok_fall_mismatch
+1.4028 V (ff_hot sample 25), since vddok_ramp now waits less and steps at 0.25 us once VDD_OK is
+high; enblq_delay 3.292 (ff_hot), at a 50 ns step; rstn_runt 0.02% and rstn_runt_mismatch 0.03%
+(ff_hot), since the measurement no longer counts the foot of the release edge; and startup,
+line_2v7_mismatch and enbl_ramp1ms_mismatch give no value in ss_cold sample 12, where the core never
+starts on the 1 ms ramp (the measurement had printed a settling and a line figure of 0 there). The
+rows stay met, or pending, as above.
+
 The model's sigmas against the 30-sample runs and against one 200-sample run of ramp10 and
 vddok_ramp at ss_cold and ff_hot (`make mc`, outside CI, commit 2294534, 2026-12-25 23:14 to
 2026-12-26 00:01, 10,781 CPU seconds; the later changes to bg_ota's pair were undone, and the
@@ -181,16 +190,73 @@ make          # the whole monitor at typical on a 10 us VCC ramp; writes build/p
 make test     # the CI: layouts, sizing tables, pytest, then signoff run on every configuration
 ```
 
-`.ci/run` installs what the tests need (pinned pytest, matplotlib and gdstk, make and rsync) and
-then runs `make test`: the layouts, the sizing tables, pytest, and `signoff run` on every
-configuration in `signoff/` (the whole monitor, then each drawn cell). On this machine (8 cores)
-the run of commit b8c58b3 (clean clone, empty HOME) took 1942 s in all, 32.4 minutes; its
-processes used 242.6 CPU minutes (`time .ci/run`: 14,560 CPU seconds, 2.7 of them system), nearly
-all of it ngspice, so a 2-core machine needs about 123 minutes, over the 120 that a 2-core CI
-allows; the 25 minutes asked of CI on 8 cores are not met either (signoff/pending, ci_time). The
-restart bench (90 runs with `.option trtol=1`, about 66 s each) takes 42% of the simulation time,
-the 30-sample ramp benches most of the rest, and the sequence (3.9 ms with por_seq co-simulated
-from a 500 kHz clock, three corners) is the longest single run, about 14 minutes.
+`.ci/run` installs what the tests need (pinned pytest, matplotlib and gdstk, make and rsync), prints
+`signoff/pending`, and runs the two commands above in turn: `make` (the power-up at tt, which builds
+the layouts first) and `make test`: the layouts, the sizing tables, pytest, `signoff run` on every
+configuration in `signoff/` (the whole monitor, then each drawn cell), and last the account below
+(`doc/ci_account.py`, also written to `build/ci_account.md`).
+
+### CI's account
+
+CI's simulation is counted in units of one ramp10 run at tt timed in the same CI run, so that
+machines of different speed compare. A run's time is from its command file to its log's last write
+in its run folder; each run is one ngspice thread, and signoff runs one a core, so that is the
+simulator's CPU time. The account of the CI run of commit 3d900d7 (`.ci/run` on a clean clone with an
+empty HOME, 8 cores, this machine, 2026-12-26): the unit was 18.4 s; `make` and `make test` took
+2379 s of wall time and 297 (294.9 user, 2.8 system) CPU minutes in all (bash's `time`; `make` alone 31 s).
+
+| configuration | bench | runs | seconds | units | longest run, units |
+|---|---|---|---|---|---|
+| needle_guard | restart | 90 | 8631 | 468.8 | 6.38 (ss_cold_sample_27) |
+| needle_guard | ramp1ms | 93 | 3086 | 167.6 | 2.59 (ss_cold_sample_25) |
+| needle_guard | ramp10 | 93 | 1893 | 102.9 | 1.45 (tt_sample_15) |
+| needle_guard | vddok_ramp | 93 | 1519 | 82.5 | 1.21 (ss_cold) |
+| needle_guard | sequence | 3 | 1167 | 63.4 | 23.89 (ss_cold) |
+| needle_guard | enbl_od | 90 | 397 | 21.6 | 0.35 (ss_cold_sample_14) |
+| needle_guard | vccok | 3 | 138 | 7.5 | 2.90 (tt) |
+| needle_guard | tempco | 1 | 110 | 6.0 | 6.00 (tt) |
+| needle_guard | ota_offset | 30 | 91 | 5.0 | 0.21 (tt_sample_27) |
+| bg_ota | ota_alone | 90 | 79 | 4.3 | 0.10 (ss_cold_sample_20) |
+| needle_guard | enblq | 3 | 72 | 3.9 | 1.39 (ss_cold) |
+| needle_guard | vddok_step | 3 | 72 | 3.9 | 1.39 (ss_cold) |
+| needle_guard | glitch | 3 | 71 | 3.8 | 1.56 (ss_cold) |
+| needle_guard | flow | 1 | 69 | 3.7 | 3.73 (tt) |
+| needle_guard, fault bg_res_trim_length | ramp10 | 3 | 63 | 3.4 | 1.17 (tt) |
+| needle_guard | model | 1 | 52 | 2.8 | 2.82 (tt) |
+| needle_guard, fault vdd_cmp_wrong_tap | vddok_ramp | 3 | 48 | 2.6 | 0.96 (ss_cold) |
+| needle_guard | loop | 3 | 28 | 1.5 | 0.77 (ss_cold) |
+| powerup | ramp10 | 1 | 23 | 1.3 | 1.27 (tt) |
+| bg_res | res_ratio | 90 | 22 | 1.2 | 0.03 (tt_sample_2) |
+| needle_guard | logic | 1 | 21 | 1.1 | 1.15 (tt) |
+| needle_guard | iq | 1 | 20 | 1.1 | 1.10 (tt) |
+| needle_guard, fault release_one_flop_sync | logic | 1 | 19 | 1.0 | 1.04 (tt) |
+| needle_guard | start_leak | 1 | 12 | 0.7 | 0.67 (ff_hot) |
+| bg_start | start_alone | 3 | 1 | 0.0 | 0.01 (ff_hot) |
+| bg_pnp | pnp_dvbe | 3 | 0 | 0.0 | 0.01 (ss_cold) |
+
+longest run: 23.89 units (needle_guard sequence ss_cold)
+
+total: 962 units
+
+Neither of the budget's two figures is met (signoff/pending, ci_time): the total is 962 units
+against 300, and the longest run, the sequence at ss_cold (440 s), is 23.9 units against 16. The unit
+is one run and moves with the load at the moment it runs: the 93 ramp10 runs of the same CI run
+averaged 20.4 s, by which the total is 868 units and the sequence 21.6; an earlier clean-clone run of
+commit f01d1b6 (the same decks, red for a measurement fault since mended) had a unit of 24.8 s, a
+total of 763 and a longest run of 16.0. restart keeps `.option trtol=1`, without which one ss_cold
+sample fell into the kit resistor's false solution and five changed their wrong states
+(doc/failures.rst), and costs 469 units over its 90 runs, about half of the total; ramp1ms (168
+units) stays at its 0.5 us step, since no cheaper deck held its figures within 1% of their windows,
+its own step not being converged either (ramp1ms_time_step); ramp10 (103 units) is the unit itself.
+The sequence's clock is a sine with no breakpoints and its steps grow where nothing moves, a third of
+its former CPU at every corner (tt 1421 s before in a development run on this machine beside seven
+other runs, 375 s in this CI run); what is left is the monitor's
+own start-up edges, which ngspice times at trtol=1 in any deck with XSPICE devices. vddok_ramp and
+vddok_step wait less, enbl_od ends once ENBL has fallen, enblq steps at 50 ns. Before these changes
+the same benches came to about 950 units in the CI run of commit 692c18b on a slower machine, where
+the sequence at tt passed signoff's 30-minute time-out; counted in ramp10 runs of their own CI run,
+the total went from about 11 to 9.3 ramp10 sets of 93 runs, and the longest run from past signoff's
+30-minute time-out there (24 minutes here) to 7.3 minutes here.
 
 `make crossings` runs each block's shortest bench at the corner crossings (outside CI) and writes
 `doc/crossings.rst`; `make layout` writes `build/gds/CELL.gds` for the four drawn cells.
@@ -212,8 +278,8 @@ and 74 s CPU on this machine with `NUM_CORES=2`); signoff runs both as the bench
 | `crossings/` | the corner-crossing configuration, kept out of `signoff/` since CI runs every configuration there |
 | `model/` | the error-and-noise model: the core's equations, the spread of each threshold, the noise integration; `bench/model.py` runs its block simulations |
 | `rtl/`, `tb/`, `flow/` | por_seq and its d_cosim wrapper; its Icarus benches (a self-checking bench around a behavioural model, the reset test); its ORFS script on sky130hd |
-| `tests/` | pytest for the project's measurement and bench scripts; planted faults in `tests/faults/` (two circuit faults, a layout fault and a logic fault) |
-| `doc/` | the datasheet, the design review table, the design failures, the corner crossings, and the plots |
+| `tests/` | pytest for the project's measurement and bench scripts; their cases in `tests/cases/`; planted faults in `tests/faults/` (two circuit faults, a layout fault and a logic fault) |
+| `doc/` | the datasheet, the design review table, the design failures, the corner crossings, the plots, and CI's account (`ci_account.py`) |
 
 `netlist/bg_res.spice` and `netlist/tap_string.spice` are typed out by `netlist/gen_arrays.py`;
 the others are maintained by hand. Device sizes cite the rows of the sizing tables (for
