@@ -646,8 +646,8 @@ def restart_crossing(name):
 def test_restart_schedule_follows_the_deck():
     table = ideal_restart()
     measure.Restart(table).check_schedule()
-    stop = re.search(r"^tran \S+ (\S+)u ", (ROOT / "bench" / "restart.sp").read_text(), re.M)
-    assert float(stop.group(1)) == measure.RESTART_RESTARTS[-1][3]
+    stop = measure.deck_stop_time(ROOT / "bench" / "restart.sp")
+    assert stop == pytest.approx(measure.RESTART_RESTARTS[-1][3] * US)
 
 
 @pytest.mark.parametrize("vdd", [3.3, 2.7, 3.6])
