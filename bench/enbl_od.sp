@@ -34,6 +34,10 @@ vadd lv2_shifted lv2 pwl(0 0 40u 0 240u 40m)
 .control
 * one thread a run: CI runs one ngspice a core
 set num_threads=1
+* res_xhigh_po with the kit's body temperature coefficient, which ngspice drops (bench/res_tc.py)
+listing expand > res_tc_devices.txt
+shell python3 $ROOT/bench/res_tc.py
+source res_tc.ngs
 save v(vcc) v(enbl) v(lv2_shifted) v(lv2)
 * every node starts discharged, as VCC at 0 V means; an operating point there can
 * converge to a false state through the kit's poly resistor model

@@ -64,6 +64,10 @@ cw_enbl ENBL 0 30f
 .control
 * one thread a run: CI runs one ngspice a core
 set num_threads=1
+* res_xhigh_po with the kit's body temperature coefficient, which ngspice drops (bench/res_tc.py)
+listing expand > res_tc_devices.txt
+shell python3 $ROOT/bench/res_tc.py
+source res_tc.ngs
 save v(OUT12) v(AMP) v(LV1) v(LV2) v(LOOP_OK) v(VCC) i(vinject)
 op
 let offset_mv = 1000*(v(LV1) - v(LV2))

@@ -135,6 +135,93 @@ def read_table(path):
     return table
 
 
+# A whole-monitor run starts from the state in use before VCC rises: VDD up and VCC at 0 V, where the
+# release's bias reset ties VBP to VCC (the operating point there has every VCC-domain node within 1 mV
+# of 0 V). The deck starts with uic and VDD at its source, and writes VCC, VDD, their sources and VBP to
+# START_STATE_FILE (a tempco run one block a temperature). At the ramp's start, the last sample before
+# VCC's source leaves 0 V, VDD must be at its source, VCC at 0 V and VBP at VCC, and VBP must have settled
+# over the wait before it.
+START_STATE_FILE = "start_state.txt"
+START_STATE_COLUMNS = ("time", "vcc_src", "vcc", "vdd_src", "vdd", "xdut.vbp")
+START_FROM_STATE = {"ramp10", "ramp1ms", "tempco", "iq", "vddok_ramp", "vddok_step", "vccok", "glitch",
+                    "sequence", "restart", "enblq"}
+START_TOLERANCE_V = 0.01
+START_SETTLE_S = 0.5e-6
+START_SETTLE_V = 0.005
+START_VDD_MIN_V = 1.0
+
+
+def _start_blocks(path):
+    """The blocks of START_STATE_FILE, each a dict of columns; a block starts at a header line."""
+    if not os.path.isfile(path):
+        raise InputError(f"missing start state {path}")
+    with open(path, encoding="ascii", errors="strict") as handle:
+        try:
+            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+        except UnicodeDecodeError as error:
+            raise InputError(f"{path}: not text ({error})") from error
+    blocks = []
+    names = None
+    for number, fields in enumerate(lines, start=1):
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            names = [column_name(word) for word in fields]
+            if tuple(names) != START_STATE_COLUMNS:
+                raise InputError(f"{path}:{number}: columns {' '.join(names)}, expected "
+                                 f"{' '.join(START_STATE_COLUMNS)}")
+            blocks.append([])
+            continue
+        if names is None:
+            raise InputError(f"{path}:{number}: values before a header")
+        if len(row) != len(names):
+            raise InputError(f"{path}:{number}: {len(row)} fields, header has {len(names)}")
+        if not all(math.isfinite(value) for value in row):
+            raise InputError(f"{path}:{number}: value not finite")
+        if blocks[-1] and row[0] < blocks[-1][-1][0]:
+            blocks.append([])
+        blocks[-1].append(row)
+    if not blocks:
+        raise InputError(f"{path}: no header")
+    tables = []
+    for rows in blocks:
+        if len(rows) < 2:
+            raise InputError(f"{path}: a block with fewer than two rows")
+        data = np.array(rows)
+        tables.append({name: data[:, index] for index, name in enumerate(START_STATE_COLUMNS)})
+    return tables
+
+
+def check_start_state(path):
+    """Check the start of each run in START_STATE_FILE; return how many runs there were."""
+    tables = _start_blocks(path)
+    for number, table in enumerate(tables, start=1):
+        t = table["time"]
+        where = f"{path}, run {number}"
+        moving = np.nonzero(np.abs(table["vcc_src"]) > 1e-3)[0]
+        if not moving.size:
+            raise InputError(f"{where}: VCC's source never leaves 0 V")
+        if moving[0] == 0:
+            raise InputError(f"{where}: VCC's source is not at 0 V when the run starts")
+        start = float(t[moving[0] - 1])
+        if start < START_SETTLE_S:
+            raise InputError(f"{where}: VCC rises at {start / 1e-6:.3g} us, before a wait of "
+                             f"{START_SETTLE_S / 1e-6:g} us at 0 V")
+        at = {name: float(np.interp(start, t, table[name])) for name in START_STATE_COLUMNS[1:]}
+        before = float(np.interp(start - START_SETTLE_S, t, table["xdut.vbp"]))
+        if at["vdd_src"] < START_VDD_MIN_V or abs(at["vdd"] - at["vdd_src"]) > START_TOLERANCE_V:
+            raise InputError(f"{where}: VDD is {at['vdd']:.4g} V at the ramp's start, its source "
+                             f"{at['vdd_src']:.4g} V: not up")
+        if abs(at["vcc"]) > START_TOLERANCE_V:
+            raise InputError(f"{where}: VCC is {at['vcc']:.4g} V at the ramp's start, not 0 V")
+        if abs(at["xdut.vbp"] - at["vcc"]) > START_TOLERANCE_V:
+            raise InputError(f"{where}: VBP is {at['xdut.vbp']:.4g} V at the ramp's start, not at VCC")
+        if abs(at["xdut.vbp"] - before) > START_SETTLE_V:
+            raise InputError(f"{where}: VBP moved {1e3 * (at['xdut.vbp'] - before):.3g} mV in the "
+                             f"{START_SETTLE_S / 1e-6:g} us before the ramp: not settled")
+    return len(tables)
+
+
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
                "f": 1e-15}
 SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
@@ -925,6 +1012,12 @@ def main(argv=None):
         table = read_table(path)
         if arguments.bench not in SWEPT:
             check_stop(table, deck_stop_time(deck))
+        if arguments.bench in START_FROM_STATE:
+            starts = check_start_state(os.path.join(folder, START_STATE_FILE))
+            rows = len(next(iter(table.values())))
+            if arguments.bench in SWEPT and starts != rows:
+                raise InputError(f"{starts} start states for {rows} rows of the sweep")
+            print(f"measure: {arguments.bench}: {starts} run start(s) checked", file=sys.stderr)
         rows = len(next(iter(table.values())))
         print(f"measure: {arguments.bench} from {path}, {rows} rows", file=sys.stderr)
         if arguments.bench in REPORTED:

@@ -16,16 +16,14 @@ from model.table import read_table, last_row, row_at  # noqa: E402
 
 TEMPERATURES = [-40, -25, -10, 0, 15, 27, 40, 55, 70, 85, 100, 115, 125]
 
-# res_xhigh_po's temperature coefficients as the kit writes them
-# ($PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice, sky130_fd_pr__res_xhigh_po):
-# body .model resbody tc1 = -1.47e-3 - 5e-7 sw_sky130_fd_pr__res_xhigh_po_rs, tc2 = 2.7e-6, tnom = 25;
-# heads .model reshead tc1 = -4.3e-4, tc2 = -1.3e-5, tnom = 25
-BODY_TC2 = 2.7e-6
-HEAD_TC1 = -4.3e-4
-HEAD_TC2 = -1.3e-5
-KIT_TNOM = 25.0
-# sw_sky130_fd_pr__res_xhigh_po_rs by the corner's res setting (parameters_res_*.spice)
-SHEET_BY_RES = {"typ": 2000.0, "nom": 2000.0, "high": 2300.0, "low": 1700.0}
+# ngspice turns res_xhigh_po's body into a behavioural source and drops its temperature
+# coefficient; every deck here that holds a res_xhigh_po strip puts it back with bench/res_tc.py
+# before its first analysis, and ngspice applies it at each temperature that `option temp` sets.
+# The resistor, whole-core, sensitivity, gm/ID and noise runs below carry it, so the model's
+# resistors have it from their own block run; the PNP and trip decks hold no res_xhigh_po.
+RES_TC_SCRIPT = ROOT / "bench" / "res_tc.py"
+# what res_tc.ngs echoes once it has altered the bodies (ngspice's echo drops the commas)
+RES_TC_DONE = re.compile(r"^res_tc: (\d+) res_xhigh_po bodies,? tc1 = ", re.MULTILINE)
 
 # bench loads and ramps, as the whole-monitor benches have them
 TAP_LOAD = "0.5p"
@@ -76,10 +74,27 @@ def environment():
 
 
 def deck_head(env, title, core_level=False):
-    lines = [title, f".include {env['header']}", f".include {env['netlist']}"]
+    """Title, the corner's header written out in the deck, and the cells.
+
+    The header's lines stand in the deck itself rather than behind an .include, since
+    bench/res_tc.py reads the corner's .param lines and the kit's resistor parameter file from
+    the deck's own lines.
+    """
+    header = pathlib.Path(env["header"]).read_text()
+    lines = [title, header.rstrip("\n"), f".include {env['netlist']}"]
     if core_level:
         lines.append(f".include {ROOT / 'netlist' / 'bg_core.spice'}")
     return "\n".join(lines) + "\n"
+
+
+def res_tc_lines(name):
+    """Control lines that put res_xhigh_po's body temperature coefficient back (bench/res_tc.py).
+
+    They go before the deck's first analysis; name is the deck's own name, as run() writes it.
+    """
+    return ["listing expand > res_tc_devices.txt",
+            f"shell python3 {RES_TC_SCRIPT} --deck {name}.sp",
+            "source res_tc.ngs"]
 
 
 def control(lines):
@@ -105,13 +120,22 @@ def run(env, name, text, outputs):
     for output in outputs:
         if not (folder / output).is_file():
             raise BenchError(f"{name}: {output} not written")
+    if "source res_tc.ngs" in text:
+        if f"--deck {name}.sp" not in text:
+            raise BenchError(f"{name}: res_tc.py is not pointed at {name}.sp")
+        done = RES_TC_DONE.search(log)
+        if not done or int(done.group(1)) == 0:
+            raise BenchError(f"{name}: res_xhigh_po's temperature coefficient was not put back (see {name}.log)")
     return log
 
 
 # ---- block runs -------------------------------------------------------------------------
 
 def pnp_curves(env):
-    """V_BE of both emitters against current, at every temperature."""
+    """V_BE of both emitters against current, at every temperature.
+
+    bg_pnp holds no res_xhigh_po, so this deck has no body tc to put back.
+    """
     lines = []
     for k, celsius in enumerate(TEMPERATURES):
         lines += [f"option temp={celsius}", "dc vx -1.6 1.6 0.05",
@@ -136,8 +160,8 @@ bie2 0 s2 i = 1e-6 * exp(v(x))
 
 
 def resistor_values(env, bias):
-    """Core resistors, string and divider ratios at each temperature's bias."""
-    lines = []
+    """Core resistors, string and divider ratios at each temperature's bias, with the body tc."""
+    lines = res_tc_lines("resistors")
     for k, (celsius, point) in enumerate(zip(TEMPERATURES, bias)):
         lines += [f"option temp={celsius}",
                   f"alter vout dc = {point['out12']:.6f}", f"alter vtout dc = {point['out12']:.6f}",
@@ -231,8 +255,8 @@ SEED_NODES = ["out12", "lv1", "lv2", "lv3", "e2", "inp", "tail", "vbp", "vbn", "
 
 
 def whole_core(env):
-    """bg_core and tap_string started from zero at every temperature, as the tempco bench does."""
-    lines = ["save v(v12) v(out12) v(loop_ok)"]
+    """bg_core and tap_string started from zero at every temperature, with the body tc as the tempco bench has it."""
+    lines = res_tc_lines("core") + ["save v(v12) v(out12) v(loop_ok)"]
     for k, celsius in enumerate(TEMPERATURES):
         lines += [f"option temp={celsius}", "tran 10n 40u 0 0.2u uic",
                   f"wrdata core_{k}.txt v(v12) v(out12) v(loop_ok)", "destroy all"]
@@ -265,9 +289,9 @@ ct04 v04 0 {TAP_LOAD}
 def sensitivities(env):
     """Tap, regulated drop and bias currents, then the same with 1 mV of amplifier offset."""
     saved = " ".join(f"v({n})" for n in SEED_NODES)
-    lines = [f"save {saved} v(vcc) i(vunit) i(vtail)",
-             f"option temp={env['temp']}", "tran 10n 60u 0 0.2u uic",
-             f"wrdata sens.txt {saved} v(vcc) i(vunit) i(vtail)"]
+    lines = res_tc_lines("sens") + [f"save {saved} v(vcc) i(vunit) i(vtail)",
+                                    f"option temp={env['temp']}", "tran 10n 60u 0 0.2u uic",
+                                    f"wrdata sens.txt {saved} v(vcc) i(vunit) i(vtail)"]
     text = deck_head(env, "needle-guard model: core sensitivities") + SUPPLY.format(vdd=env["vdd"]) + \
         core_copy("pwl(0 0 40u 0 41u 1m)") + """
 * probes: one bias unit on VBP and one tail device on VBT, each into a 0 V source
@@ -339,7 +363,7 @@ xbm2 md bor_mirror 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=
 bs_bor_mirror sup bor_mirror i = {currents['bor_mirror']:.6e} * exp(v(x))
 xeu enbl_unit enbl_unit 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 bs_enbl_unit sup enbl_unit i = {currents['enbl_unit']:.6e} * exp(v(x))
-""" + control([f"option temp={env['temp']}", "dc vx -0.01 0.01 0.01",
+""" + control(res_tc_lines("gm") + [f"option temp={env['temp']}", "dc vx -0.01 0.01 0.01",
                "wrdata gm.txt " + " ".join(f"v({n})" for n in currents)])
     run(env, "gm", text, ["gm.txt"])
     table = read_table(env["dir"] / "gm.txt", [f"v({n})" for n in currents])
@@ -371,7 +395,8 @@ def comparator_trips(env, sens, k_vcc, k_vdd, offset=5e-3, slope=1e3):
     One pair of copies runs from the corner's VCC (the VDD comparator), the other from VCC at
     its own trip (the VCC comparator). The input falls at 1 mV/us from 15 mV above V06; a DC
     sweep jumps between the two states of the hysteresis. The supply thresholds follow
-    through the simulated divider ratios.
+    through the simulated divider ratios. bor_cmp holds no res_xhigh_po, so this deck has no
+    body tc to put back.
     """
     v06 = sens["v06"]
     vcc_trip = v06 / k_vcc
@@ -431,7 +456,7 @@ iplain 0 a dc 1u ac 1
 xpaired b 0 0 sky130_fd_pr__res_xhigh_po w={w} l={l}
 {noise_pair('pair', 'b', '0', value)}
 ipaired 0 b dc 1u ac 1
-""" + control([f"option temp={env['temp']}", "op", "wrdata strip_op.txt v(a) v(b)",
+""" + control(res_tc_lines("strip_noise") + [f"option temp={env['temp']}", "op", "wrdata strip_op.txt v(a) v(b)",
                "noise v(a) iplain lin 2 1k 2k", "setplot noise1",
                "wrdata strip_plain.txt onoise_spectrum", "setplot const",
                "noise v(b) ipaired lin 2 1k 2k", "setplot noise3",
@@ -520,7 +545,7 @@ cw_vdds vdds 0 20f
 {noise_pairs(netlist_text, CORE_INSTANCES, scale)}
 {nodesets}
 .options sparse
-""" + control([f"option temp={env['temp']}", "op",
+""" + control(res_tc_lines("noise") + [f"option temp={env['temp']}", "op",
                "wrdata noise_op.txt v(v12) v(loop_ok) v(vccs) v(vdds) v(v06)",
                "noise v(vccs, v06) vcc_source dec 10 1 1g 1",
                "setplot noise1", "wrdata noise_vcc.txt onoise_spectrum",
@@ -565,35 +590,6 @@ def check_parts(path):
 
 def solve_all(curves, resistors):
     return [core.solve_core(p1, p2, r["r1"], r["r2"], r["r3"]) for (p1, p2), r in zip(curves, resistors)]
-
-
-def kit_tc_solution(curves, resistors, netlist_text, sheet):
-    """OUT12 and V12 over temperature with res_xhigh_po's own temperature coefficients."""
-    body_tc1 = -1.47e-3 - 5e-7 * sheet
-
-    def factor(strips, a, b, celsius):
-        plain = [spread.strip_resistance(w, l) for _, _, w, l in strips]
-        warm = []
-        for _, _, w, l in strips:
-            body, head = spread.strip_parts(w, l)
-            warm.append(body * core.kit_tc_factor(celsius, body_tc1, BODY_TC2, KIT_TNOM) +
-                        2 * head * core.kit_tc_factor(celsius, HEAD_TC1, HEAD_TC2, KIT_TNOM))
-        return spread.resistance(strips, warm, a, b) / spread.resistance(strips, plain, a, b)
-
-    core_strips = spread.read_strips(netlist_text, "bg_res")
-    string_strips = spread.read_strips(netlist_text, "tap_string")
-    values = []
-    for celsius, (p1, p2), r in zip(TEMPERATURES, curves, resistors):
-        r1 = r["r1"] * factor(core_strips, "out12", "lv1", celsius)
-        r2 = r["r21"] * factor(core_strips, "out12", "lv3", celsius) + \
-            r["r22"] * factor(core_strips, "lv3", "lv2", celsius)
-        r3 = r["r3"] * factor(core_strips, "lv2", "e2", celsius)
-        top = factor(string_strips, "out12", "v12", celsius)
-        below = factor(string_strips, "v12", "vss", celsius)
-        k12 = core.string_ratio((1 - r["k12"]) * top, r["k12"] * below)
-        point = core.solve_core(p1, p2, r1, r2, r3)
-        values.append(point["out12"] * k12)
-    return values
 
 
 def v12_sigma(curves, resistors, index, sens, netlist_text, ota_sigma, celsius):
@@ -697,10 +693,8 @@ def main():
     vddok_sigma = spread.root_sum_square(sigmas["v06"] / k_vdd, trips["vdd_per_offset"] * bor_sigma,
                                          trips["vdd_fall"] * vdd_div_rel)
 
-    # temperature boxes
+    # temperature box of the model's V12, whose resistors carry the body tc from their block run
     box = core.box_pct(model_v12, model_v12[reference])
-    kit_v12 = kit_tc_solution(curves, resistors, netlist_text, SHEET_BY_RES.get(env["res"], 2000.0))
-    box_kit = core.box_pct(kit_v12, kit_v12[reference])
 
     # noise: check the poly strips first, then the inputs of both comparators
     core_strips = spread.read_strips(netlist_text, "bg_res")
@@ -743,7 +737,6 @@ def main():
         "dvbe_mv": 1e3 * (points[index]["vbe1"] - points[index]["vbe2"]),
         "r3_tc_ppm": 1e6 * (resistors[-1]["r3"] / resistors[0]["r3"] - 1) / (TEMPERATURES[-1] - TEMPERATURES[0]),
         "tempco_box_pct": box,
-        "tempco_box_kit_tc_pct": box_kit,
         "tap_per_ota_mv": sens["dv12"],
         "ota_offset_sigma_mv": 1e3 * ota_sigma,
         "ota_pair_sigma_mv": 1e3 * ota_pair,
@@ -771,9 +764,9 @@ def main():
         "jitter_1ms_ns": 1e9 * jitters["1ms"],
         "vddok_jitter_ns": 1e9 * jitters["vdd"],
     }
-    for celsius, m, w, k in zip(TEMPERATURES, model_v12, whole, kit_v12):
+    for celsius, m, w in zip(TEMPERATURES, model_v12, whole):
         print(f"model: {celsius:4d} C  model V12 {m:.5f} V  whole core {w['v12']:.5f} V  "
-              f"difference {1e3 * (m - w['v12']):+.2f} mV  kit tc {k:.5f} V", file=sys.stderr)
+              f"difference {1e3 * (m - w['v12']):+.2f} mV", file=sys.stderr)
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not a number")

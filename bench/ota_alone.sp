@@ -26,6 +26,10 @@ xstring OUT12 V12 V10 V08 V06 V05 V04 0 tap_string
 
 .control
 set num_threads=1
+* res_xhigh_po with the kit's body temperature coefficient, which ngspice drops (bench/res_tc.py)
+listing expand > res_tc_devices.txt
+shell python3 $ROOT/bench/res_tc.py
+source res_tc.ngs
 op
 let running = v(LOOP_OK) - 0.5*v(VCC)
 if running > 0

@@ -31,6 +31,10 @@ ct04 V04 0 0.5p
 
 .control
 set num_threads=1
+* res_xhigh_po with the kit's body temperature coefficient, which ngspice drops (bench/res_tc.py)
+listing expand > res_tc_devices.txt
+shell python3 $ROOT/bench/res_tc.py
+source res_tc.ngs
 * the core starts from zero through its start-up, as on a VCC ramp: an operating point from a
 * nodeset can land on a false solution of res_xhigh_po's model (hundreds of volts across a
 * strip, "out of range" in its equations)

@@ -24,6 +24,8 @@ ccc vcc 0 1n
 vdd_source vdd_src 0 {vcore}
 rdd vdd_src vdd 10
 cdd vdd 0 1n
+* VDD is up when the run starts
+.ic v(vdd)={vcore}
 
 xdut vcc vdd 0 v12 v10 v08 v06 v05 v04 enbl vcc_ok vdd_ok rst_n rstn_1v8
 + enbl_1v8 vcc_ok_1v8 vdd_ok_1v8 vdd_por needle_guard
@@ -50,11 +52,19 @@ cl_vdd_por vdd_por 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* res_xhigh_po with the kit's body temperature coefficient, which ngspice drops (bench/res_tc.py)
+listing expand > res_tc_devices.txt
+shell python3 $ROOT/bench/res_tc.py
+source res_tc.ngs
+* the state in use before VCC rises: VDD up and VCC at 0 V, where the release's bias reset ties VBP to
+* VCC and every VCC-domain node sits at 0 V (the operating point there, ramp10 at the three corners); the
+* run starts there with uic and VDD at its source, and the measurement checks at the ramp's start that
+* VDD is at its source and VBP has settled at VCC (bench/measure.py)
+save v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)
 save v(vcc_src) v(vcc) v(v12) v(enbl) v(rst_n)
-* every node starts discharged, as VCC at 0 V means; an operating point there can
-* converge to a false state through the kit's poly resistor model
 tran 10n 1041u 0 0.5u uic
 wrdata ramp1ms.txt v(vcc_src) v(vcc) v(v12) v(enbl) v(rst_n)
+wrdata start_state.txt v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)
 .endc
 
 .end

@@ -14,6 +14,10 @@ xdut OUT12 LV1 LV3 LV2 E2 0 bg_res
 
 .control
 set num_threads=1
+* res_xhigh_po with the kit's body temperature coefficient, which ngspice drops (bench/res_tc.py)
+listing expand > res_tc_devices.txt
+shell python3 $ROOT/bench/res_tc.py
+source res_tc.ngs
 op
 let r1_kohm = (v(OUT12) - v(LV1)) / i(vlv1) / 1000
 let r2_kohm = (v(OUT12) - v(LV2)) / i(vlv2) / 1000

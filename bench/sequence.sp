@@ -56,6 +56,8 @@ vdd_source vdd_src 0 pwl(
 + 195u {vcore} 200u 1.45 260u 1.45 265u {vcore})
 rdd vdd_src vdd 10
 cdd vdd 0 1n
+* VDD is up when the run starts
+.ic v(vdd)={vcore}
 
 xdut vcc vdd 0 v12 v10 v08 v06 v05 v04 enbl vcc_ok vdd_ok rst_n rstn_1v8
 + enbl_1v8 vcc_ok_1v8 vdd_ok_1v8 vdd_por needle_guard
@@ -175,16 +177,25 @@ set num_threads=1
 shell iverilog -g2012 -o por_seq.vvp $ROOT/rtl/por_seq_cosim.sv $ROOT/rtl/por_seq.sv
 set wr_singlescale
 set wr_vecnames
+* res_xhigh_po with the kit's body temperature coefficient, which ngspice drops (bench/res_tc.py)
+listing expand > res_tc_devices.txt
+shell python3 $ROOT/bench/res_tc.py
+source res_tc.ngs
+* the state in use before VCC rises: VDD up and VCC at 0 V, where the release's bias reset ties VBP to
+* VCC and every VCC-domain node sits at 0 V (the operating point there, ramp10 at the three corners); the
+* run starts there with uic and VDD at its source, and the measurement checks at the ramp's start that
+* VDD is at its source and VBP has settled at VCC (bench/measure.py)
+save v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)
 save v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(v12) v(v10) v(v08) v(v06) v(v05) v(v04)
 + v(enbl) v(vcc_ok) v(vdd_ok) v(rst_n) v(rstn_1v8) v(vdd_por) v(vcc_en) v(flag_clr)
 + v(core_rst_n) v(wdog) v(flag_vcc) v(flag_vdd) v(flag_ref)
-* every node starts discharged, as VCC at 0 V means; an operating point there can
-* converge to a false state through the kit's poly resistor model; the pacer above holds the
-* old 0.5 us largest step outside the clock's quiet spans, where the step may grow to 5 us
+* the pacer above holds the old 0.5 us largest step outside the clock's quiet spans, where the step
+* may grow to 5 us
 tran 10n 3890u 0 5u uic
 wrdata sequence.txt v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(v12) v(v10) v(v08) v(v06) v(v05) v(v04)
 + v(enbl) v(vcc_ok) v(vdd_ok) v(rst_n) v(rstn_1v8) v(vdd_por) v(vcc_en) v(flag_clr)
 + v(core_rst_n) v(wdog) v(flag_vcc) v(flag_vdd) v(flag_ref)
+wrdata start_state.txt v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)
 .endc
 
 .end

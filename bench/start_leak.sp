@@ -32,6 +32,10 @@ ctap04 V04 0 0.5p
 .control
 * one thread a run: CI runs one ngspice a core
 set num_threads=1
+* res_xhigh_po with the kit's body temperature coefficient, which ngspice drops (bench/res_tc.py)
+listing expand > res_tc_devices.txt
+shell python3 $ROOT/bench/res_tc.py
+source res_tc.ngs
 save v(LOOP_OK) v(VCC) i(vprobe_lv2) i(vprobe_lv3)
 * every node starts discharged, as VCC at 0 V means; an operating point there can
 * converge to a false state through the kit's poly resistor model

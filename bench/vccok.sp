@@ -24,7 +24,7 @@ ccc vcc 0 1n
 vdd_source vdd_src 0 pwl(0 {vcore} 40u {vcore} 45u 1.62 165u 1.38 285u 1.62 290u {vcore})
 rdd vdd_src vdd 10
 cdd vdd 0 1n
-* the core rail is up when the run starts (uic below)
+* VDD is up when the run starts
 .ic v(vdd)={vcore}
 
 xdut vcc vdd 0 v12 v10 v08 v06 v05 v04 enbl vcc_ok vdd_ok rst_n rstn_1v8
@@ -56,13 +56,21 @@ cl_vdd_por vdd_por 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* res_xhigh_po with the kit's body temperature coefficient, which ngspice drops (bench/res_tc.py)
+listing expand > res_tc_devices.txt
+shell python3 $ROOT/bench/res_tc.py
+source res_tc.ngs
 * VDD at 2 mV/us through both trips from 45 us, then VCC likewise from 310 us; the slow
 * ramps keep the comparator's delay out of the hysteresis (under 4 mV)
+* the state in use before VCC rises: VDD up and VCC at 0 V, where the release's bias reset ties VBP to
+* VCC and every VCC-domain node sits at 0 V (the operating point there, ramp10 at the three corners); the
+* run starts there with uic and VDD at its source, and the measurement checks at the ramp's start that
+* VDD is at its source and VBP has settled at VCC (bench/measure.py)
+save v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)
 save v(vcc) v(vdd) v(vcc_ok) v(vdd_ok)
-* every node starts discharged, as VCC at 0 V means; an operating point there can
-* converge to a false state through the kit's poly resistor model
 tran 10n 800u 0 0.5u uic
 wrdata vccok.txt v(vcc) v(vdd) v(vcc_ok) v(vdd_ok)
+wrdata start_state.txt v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)
 .endc
 
 .end

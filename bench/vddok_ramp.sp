@@ -27,7 +27,7 @@ ccc vcc 0 1n
 vdd_source vdd_src 0 pwl(0 {vcore} 30u {vcore} {30u+(vcore-1.2)*100u} 1.2)
 rdd vdd_src vdd 10
 cdd vdd 0 1n
-* the core rail is up when the run starts (uic below)
+* VDD is up when the run starts
 .ic v(vdd)={vcore}
 
 xdut vcc vdd 0 v12 v10 v08 v06 v05 v04 enbl vcc_ok vdd_ok rst_n rstn_1v8
@@ -64,10 +64,17 @@ cpace_c pc 0 1n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* res_xhigh_po with the kit's body temperature coefficient, which ngspice drops (bench/res_tc.py)
+listing expand > res_tc_devices.txt
+shell python3 $ROOT/bench/res_tc.py
+source res_tc.ngs
 * VDD falls at 10 mV/us from 30 us
+* the state in use before VCC rises: VDD up and VCC at 0 V, where the release's bias reset ties VBP to
+* VCC and every VCC-domain node sits at 0 V (the operating point there, ramp10 at the three corners); the
+* run starts there with uic and VDD at its source, and the measurement checks at the ramp's start that
+* VDD is at its source and VBP has settled at VCC (bench/measure.py)
+save v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)
 save v(vcc) v(vdd) v(vdd_ok)
-* every node starts discharged, as VCC at 0 V means; an operating point there can
-* converge to a false state through the kit's poly resistor model
 * power-up at 0.1 us (the pacer above): at 0.2 us tt sample 2 fell into the false solution of
 * doc/failures.rst (V12 at 4.3 V) in the CI run of commit 497cd1f, and at 0.1 us it did not.
 * Largest step 0.25 us once VDD_OK is high, end at 82 us (VDD at 1.28 V, 100 mV under the row's lowest
@@ -78,6 +85,7 @@ save v(vcc) v(vdd) v(vdd_ok)
 * 2916 at tt (ramp10 at tt: 3720), CPU 25.6 to 15.5 s side by side
 tran 10n 82u 0 0.25u uic
 wrdata vddok_ramp.txt v(vcc) v(vdd) v(vdd_ok)
+wrdata start_state.txt v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)
 .endc
 
 .end

@@ -28,7 +28,7 @@ ccc vcc 0 1n
 vdd_source vdd_src 0 pwl(0 {vcore} 30u {vcore} {30u+(vcore-1.3)*100u} 1.3 {30u+(vcore-1.3)*120u} {vcore} 105u {vcore} 105.5u 1.3)
 rdd vdd_src vdd 10
 cdd vdd 0 1n
-* the core rail is up when the run starts (uic below)
+* VDD is up when the run starts
 .ic v(vdd)={vcore}
 
 xdut vcc vdd 0 v12 v10 v08 v06 v05 v04 enbl vcc_ok vdd_ok rst_n rstn_1v8
@@ -56,15 +56,23 @@ cl_vdd_por vdd_por 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* res_xhigh_po with the kit's body temperature coefficient, which ngspice drops (bench/res_tc.py)
+listing expand > res_tc_devices.txt
+shell python3 $ROOT/bench/res_tc.py
+source res_tc.ngs
 * VDD at 10 mV/us down to 1.3 V and back, then a 1 V/us step at 105 us
+* the state in use before VCC rises: VDD up and VCC at 0 V, where the release's bias reset ties VBP to
+* VCC and every VCC-domain node sits at 0 V (the operating point there, ramp10 at the three corners); the
+* run starts there with uic and VDD at its source, and the measurement checks at the ramp's start that
+* VDD is at its source and VBP has settled at VCC (bench/measure.py)
+save v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)
 save v(vcc) v(vdd) v(vdd_ok)
-* every node starts discharged, as VCC at 0 V means; an operating point there can
-* converge to a false state through the kit's poly resistor model
 * largest step 0.1 us, end 10 us after the step: the delay is not converged at 0.1 us (ss_cold: 1.065 us,
 * 1.093 us at 0.05 us, 1.069 us with Gear integration), and 0.25 us after the power-up moved it to 0.916 us,
 * so the step stays; rows 1901 to 1313 and Newton iterations 6518 to 5410 at ss_cold
 tran 10n 115u 0 0.1u uic
 wrdata vddok_step.txt v(vcc) v(vdd) v(vdd_ok)
+wrdata start_state.txt v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)
 .endc
 
 .end

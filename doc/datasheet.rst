@@ -438,8 +438,9 @@ the measured spread there.
 Start-up sequence and timing
 ----------------------------
 
-While VCC is under 1.3 to 1.8 V the VCC-absent clamp holds the outputs low and a weak follower
-from VDD empties the bias line, so a ramp from a partly discharged VCC starts as a cold start. On a
+While VCC is under 1.3 to 1.8 V the VCC-absent clamp holds the outputs low and ties the bias line
+VBP to VCC, so a ramp from a partly discharged VCC, or after a VCC-off gap with VDD up, starts as a
+cold start. On a
 VCC ramp, with VDD at 1.8 V (figures of the 10 us ramp at tt, bench ramp10, RUN_RAMP10):
 
 1. A weak kick on the bias line brings VBP up; a bias sense ends it at half the running current.

@@ -183,10 +183,16 @@ named in the README.
      - Bias sense fires under about half the running current (three sense copies against the
        pull-up); the VCC divider got a speed-up capacitor so VCC_OK falls within 1 us of a fast
        drop. At 1.0 V the fast drop leaves VBP near 0 V and the bias line keeps a weak current, so
-       the sense still fired late; while the VCC-absent clamp is high (VCC under 1.3 to 1.8 V) a
-       weak follower from VDD now empties the bias line, and the ramp gets the cold start's kick
-       (release). Figures in the README's results and signoff/pending.
+       the sense still fired late; while the VCC-absent clamp is high (VCC under 1.3 to 1.8 V) the
+       bias line is tied to VCC, and the ramp gets the cold start's kick (release, FC7). Figures
+       in the README's results and signoff/pending.
      - function, restart_mismatch
+   * - FC7
+     - From VDD up and VCC off, with the resistor's temperature coefficient, reset released
+       11.1 us after the 2.7 V crossing at ss_cold.
+     - Serious
+     - VBP tied to VCC while VCC is absent; ENBL_Q's delay trips one PMOS threshold under VCC.
+     - ramp10_release, release_vdd_up, enblq_delay
    * - DR13
      - An upper bound on the ENBL drop is crossed by an allowed 5% overshoot.
      - Serious

@@ -540,6 +540,23 @@ Smaller PTAT boost in enbl_cmp
    and so of the overshoot that follows it (startup_overshoot); a boost that ends gradually, or
    one ended by a sense of the pair's conduction before LOOP_OK, is not yet tried.
 
+Reset released late at ss_cold
+   Symptom: RST_N rose 11.09 us after VCC crossed 2.7 V at ss_cold (ramp10 from the state in use,
+   with the resistor's coefficient, as above). Cause: two parts of release. The bias reset, a weak
+   NMOS follower from VDD, held VBP about 0.75 V above VCC while VCC was off, VBP kept that lead up
+   the ramp (2.72 V with VCC at 2.16 V), and the kick had to pull it down from there. And ENBL_Q's
+   delay, one PTAT bias unit into CD read by a Schmitt trigger at about 0.6 VCC, took 4.02 us at
+   ss_cold: 5.2 loaded constants of V06 against 3.5 at ff_hot (enblq), since the unit's current
+   falls with VT and with the resistor's coefficient while the trip does not. Fix: while CLR is high
+   VBP is tied to VCC (an NMOS switch for low VCC and a PMOS one above |Vtp|, its gate a VCC-domain
+   copy of CLR), which gave 10.25 us; and CD is read by an inverter that trips about one PMOS
+   threshold under VCC, so the delay follows V06's constant: 3.42, 3.43 and 3.66 constants at
+   ff_hot, ss_cold and tt with CD 10.25 x 10.25 um, 2.67 us at ss_cold. Release 8.92 us at ss_cold
+   and 9.66 us at ss, -40 C with VCC at 3.6 V, where the trip sits higher (``signoff sim ... ramp10
+   --corner ss_cold [--at vdd=3.6]``, 2026-12-27). Tried and not kept: CD charged from VCC through
+   2.4 MOhm of poly, an RC delay, which gave 5.99 constants at ss_cold against 3.24 at ff_hot, as the
+   Schmitt's trip moves with the corner as a fraction of VCC.
+
 Benches
 -------
 
@@ -549,8 +566,8 @@ Operating point refused in mismatch samples
    ss_cold (full signoff run, 30 samples). Cause: every bench starts with VCC at 0 V, where the
    operating point has no current to steer Newton's method, and some mismatch draws sent it through
    the kit's diode and resistor expressions out of range. Fix: every whole-monitor bench starts its
-   transient from zero with ``uic``, which is the physical state before VCC rises; tt sample 1 then
-   ran.
+   transient with ``uic``; tt sample 1 then ran. What state that start stands for is under "Benches
+   without the resistor's temperature coefficient and with VDD at 0 V".
 
 Netlist title lines read as devices
    Symptom: 'could not find a valid modelname' in an included netlist (ramp10, tt). Cause: ngspice
@@ -578,6 +595,7 @@ VDD_OK benches found no falling VDD after the change to uic
    signoff run). Cause: with uic the VDD pin starts at 0 V and charges through 10 Ohm, and the
    measurement takes the first sample as the supply's starting level. Fix: the three decks set
    ``.ic v(vdd)`` to the core rail, since VDD is up before each run; 1.481 V and 0.871 us at tt again.
+   Every whole-monitor deck now does.
 
 Temperature sweep started at -75 C
    Symptom: the tempco sweep's first point was -75 C (tempco, tt). Cause: ``compose`` read
@@ -621,6 +639,29 @@ Measurements that passed a failing circuit
    this machine's tt benches (commit 692c18b's decks) the figures are unchanged but for the runt on
    ramp10: 0.37% before, 0.01% now, since the old window took in the first samples of the release
    edge itself.
+
+Benches without the resistor's temperature coefficient and with VDD at 0 V
+   Symptom: RST_N released 11.09 us after VCC crossed 2.7 V at ss_cold, against the bench's 9.30 us,
+   once ramp10 started from its operating point with VCC at 0 V and VDD at 1.8 V and res_xhigh_po had
+   its body coefficient (``signoff sim signoff/needle_guard.toml ramp10 --corner ss_cold``,
+   2026-12-27). Cause: the kit writes the body of res_xhigh_po as a resistor whose value depends on
+   its own voltage; ngspice turns it into a behavioural source and drops the body's tc1 (-1.47e-3 -
+   5e-7 rs) and tc2 (2.7e-6 per C squared), so at -40 C with resistors high every body was about 18%
+   too small and every PTAT current too large. And every whole-monitor deck started with ``uic``,
+   every node at 0 V, VDD included, which is not the state in use, where VDD is up while VCC is off:
+   there the bias reset then held VBP 0.75 V above VCC. Fix: bench/res_tc.py gives each body its
+   coefficient from ngspice's device listing (tc1, tc2, and dtemp = 2 K for the kit's tnom of 25 C
+   against ngspice's 27 C), and every deck with the resistor runs it before its first analysis.
+   Starting from the operating point at VCC = 0 V failed in 8 of 30 ss_cold mismatch samples ('out of
+   range for ^' in the kit's resistor expressions; ramp10, ``--samples 30``): with VCC at 0 V no
+   current steers Newton's method through the VCC domain. Once the bias reset ties VBP to VCC
+   ("Reset released late at ss_cold"), that operating point has every VCC-domain node within 1 mV of
+   0 V (ramp10 at the three corners), so every whole-monitor deck starts with ``uic`` and
+   ``.ic v(vdd)``, VDD at its source, waits at VCC = 0 V, and writes start_state.txt; the
+   measurement gives no figure unless, at the ramp's start, VDD is at its source, VCC at 0 V and
+   VBP at VCC and settled. At ss_cold the release then reads 8.940 us against 8.923 us from the
+   operating point. With the coefficient the temperature box reads 1.247% at tt (tempco, same
+   command at tt), over its 1.2% limit (open, tempco_box).
 
 Layout
 ------

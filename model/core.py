@@ -139,8 +139,3 @@ def largest_difference(model, measured):
     index = int(np.argmax(difference))
     return float(difference[index]), index
 
-
-def kit_tc_factor(celsius, tc1, tc2, tnom):
-    """Resistance factor of the kit's quadratic temperature coefficient."""
-    delta = celsius - tnom
-    return 1.0 + tc1 * delta + tc2 * delta * delta

@@ -8,20 +8,20 @@ xe1p ENB ENBL VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xe1n ENB ENBL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rise delay: one bias unit charges CD, ENB empties it at once
-* 0.25 uA into 0.31 pF reaches the Schmitt upper threshold (0.55 VCC) in about 2.4 us, over three Elmore constants of V06 (1.7 us)
+* 0.25 uA into CD reaches the trip of the inverter below; CD is set so that the delay is at least three
+* loaded constants of V06 at the fast, hot corner, where the constant is shortest
 xdu DU VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdp CD ENB DU VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn CD ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcd CD VSS sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+xcd CD VSS sky130_fd_pr__cap_mim_m3_1 w=10.25 l=10.25
 
-* Schmitt trigger on CD
-* the feedback nfet xs3n lifts the upper threshold to about 0.6 VCC
-xs1p SP CD VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2p SO CD SP VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2n SO CD SN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1n SN CD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3n VCC SO SN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs3p VSS SO SP VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* trip on CD at about one PMOS threshold under VCC: a wide PMOS against a long, narrow NMOS, so the
+* inverter turns over only as xs1p turns off; that is about 0.55 VCC at ss_cold and 0.8 VCC at ff_hot, so
+* the delay of the PTAT unit, whose current is smallest when cold, is spread less over the corners than
+* with a trip at a fixed fraction of VCC (a Schmitt trigger at 0.6 VCC gave 5.2 constants of V06 at ss_cold
+* against 3.5 at ff_hot); CD rises slowly and once, so no hysteresis is needed
+xs1p SO CD VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1n SO CD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ENBL_Q = ENBL and the delayed copy, so a falling ENBL clears it at once
 * ENBL_Q pulls up only through two bias units, like the outputs below
@@ -82,7 +82,7 @@ xrs2 RS VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 * of xvn plus that of a core-oxide diode under it (1.28 V at ff 125 C to 1.76 V at ss -40 C in a DC sweep
 * of this block, 1.53 V at tt; about 1 V under the 2.7 V at which a release may come) and grounds ENBL,
 * the delay node and the outputs, so the flags stay low and the next ramp starts from zero
-* the clamp's devices take VCC only on their gates; only the bias reset below drives a VCC-domain node
+* the clamp's devices take VCC only on their gates; only the bias reset below drives VCC-domain nodes
 * xvp lifts CLRI at once while VCC is under about 0.8 V; the weak pull-up holds it above that
 xvp CLRI VCC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvw1 CLRI VSS VW VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; two 0.42/20 in series: 0.10 to 0.15 uA from VDD with VCC at 2.7 V (same sweep)
@@ -99,15 +99,14 @@ xvi1p CLRB CLRI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1
 xvi1n CLRB CLRI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvi2p CLR CLRB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvi2n CLR CLRB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bias reset: while CLR is high a weak NMOS follower from VDD lifts VBP toward one threshold under VDD, at or
-* above VCC, so the bias line loses the charge it keeps through a partial VCC drop and the next ramp gets
-* the cold start's kick; with VCC held at 1.0 V at ss_cold the bias sense had fired only at VCC = 2.1 V
-* and the restart released 12 to 13.6 us after the crossing (doc/failures.rst)
-* 0.42/20: an estimated 0.3 uA, enough to lift VBP's 4 pF within the 50 us hold; VBP can then sit up to
-* about 0.7 V above a VCC held at 0.5 V, so a little of that current may reach VCC through the bias
-* devices' drain junctions; a 1/1 follower held the bias off until CLR let go and raised the overshoot
-* on ramp10 from 6.8 to 12.7% at tt
-xcbp VDD CLR VBP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bias reset: while CLR is high VBP is tied to VCC, so the bias line holds no charge through a partial VCC
+* drop or a VCC-off gap and every ramp gets the cold start's kick from an empty line; nothing flows from VDD
+* into VCC. xrbn ties it while VCC is under about one threshold, xrbp above |Vtp|; xrbp's gate CLRV is a
+* VCC-domain copy of CLR inverted, which rises to VCC once CLR lets go, so xrbp is off at any VCC after that
+xrbn VBP CLR VCC VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbp VBP CLRV VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrvn CLRV CLR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrvp CLRV VSS VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-up: draws only while CLR is high
 * smallest nfets: with VDD on the gate each sinks microamps, ample for 50 fF; off, 60 pA at ff_hot
 xce ENBL CLR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcc CD CLR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -127,8 +126,6 @@ cw7 AB VSS 5f
 cw8 BB VSS 5f
 cw9 RB VSS 5f
 cw12 DU VSS 5f
-cw13 SP VSS 5f
-cw14 SN VSS 5f
 cw15 B2 VSS 5f
 cw16 AS VSS 5f
 cw17 BS VSS 5f
@@ -139,5 +136,6 @@ cw20a CLRI VSS 5f
 cw20b CLRB VSS 5f
 cw21 VW VSS 5f
 cw22 VS VSS 5f
+cw23 CLRV VSS 5f
 
 .ends release

@@ -39,9 +39,27 @@ def logic(t, supply, high_from, low_from=None):
     return np.where(high, supply, 0.0)
 
 
-def write_deck(folder, stop_s):
-    """The deck as signoff writes it into a run's folder: here only its tran line, which gives the stop time."""
+START_HEADER = "time v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)"
+
+
+def start_state_block(ramp_us=1.0, vdd=1.8, vbp=0.0, vbp_before=None, vcc=0.0, header=START_HEADER, stop_us=3.0):
+    """A run's start: VCC's source at 0 V until ramp_us, then rising; VDD, VCC and VBP as given there."""
+    vbp_before = vbp if vbp_before is None else vbp_before
+    lines = [header]
+    for t_us in np.arange(0.0, stop_us + 1e-9, 0.05):
+        source = 0.0 if t_us <= ramp_us else 0.33 * (t_us - ramp_us)
+        # VBP moves linearly from vbp_before (half a microsecond before the ramp) to vbp at the ramp
+        level = np.interp(t_us, [ramp_us - 0.5, ramp_us], [vbp_before, vbp])
+        lines.append(" ".join(f"{value:.9e}" for value in (t_us * US, source, vcc + source, 1.8, vdd, level + source)))
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(folder, stop_s, start=True):
+    """The deck as signoff writes it into a run's folder: here only its tran line, which gives the stop
+    time; and (unless start is False) the start state that a whole-monitor deck writes."""
     (folder / "run.sp").write_text(f"* bench\n.control\ntran 10n {stop_s / US:.6g}u 0 50n uic\n.endc\n.end\n")
+    if start:
+        (folder / "start_state.txt").write_text(start_state_block())
 
 
 def write_table(folder, bench, table, deck=True):
@@ -302,6 +320,17 @@ def test_tempco_curved_box_uses_value_at_27():
     result = measure.tempco(tempco_table(lambda celsius: 1.2 - 1e-6 * (celsius - 40) ** 2))
     values = [1.2 - 1e-6 * (celsius - 40) ** 2 for celsius in (-40, 125, 40)]
     assert result["box_pct"] == pytest.approx((1.2 - min(values)) / (1.2 - 1e-6 * 169) * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("points, ok", [(13, True), (12, False), (14, False)])
+def test_cli_tempco_needs_one_start_a_temperature(tmp_path, points, ok):
+    write_table(tmp_path, "tempco", tempco_table(lambda celsius: 1.2), deck=False)
+    (tmp_path / "start_state.txt").write_text(start_state_block() * points)
+    result = run_cli("tempco", "--dir", str(tmp_path))
+    assert (result.returncode == 0) == ok, result.stderr
+    if not ok:
+        assert f"{points} start states for 13 rows" in result.stderr
+        assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
 
 
 def test_tempco_refuses_a_point_out_of_regulation():
@@ -750,6 +779,80 @@ def test_non_physical_solution_gives_no_figure(tmp_path):
     assert measure.iq(table)["icc_ua"] == pytest.approx(20e6)
 
 
+# start state (VDD up, VCC at 0 V, VBP at VCC)
+
+def test_start_state_known_answer(tmp_path):
+    path = tmp_path / "start_state.txt"
+    path.write_text(start_state_block())
+    assert measure.check_start_state(str(path)) == 1
+    # a tempco file: one block a temperature, each with its header
+    path.write_text(start_state_block() + start_state_block(ramp_us=2.0, vbp=0.004))
+    assert measure.check_start_state(str(path)) == 2
+    # and with the header written once, the time going back starts the next block
+    second = start_state_block().split("\n", 1)[1]
+    path.write_text(start_state_block() + second + second)
+    assert measure.check_start_state(str(path)) == 3
+
+
+@pytest.mark.parametrize("case, message", [
+    (dict(vbp=0.75), "VBP is 0.75 V at the ramp's start, not at VCC"),
+    (dict(vbp=-0.05), "not at VCC"),
+    (dict(vbp=0.008, vbp_before=0.0), "not settled"),
+    (dict(vbp=0.0, vbp_before=0.008), "not settled"),
+    (dict(vdd=1.75), "VDD is 1.75 V"),
+    (dict(vdd=0.0), "not up"),
+    (dict(vcc=0.3, vbp=0.3), "VCC is 0.3 V"),
+    (dict(ramp_us=0.2), "before a wait"),
+    (dict(ramp_us=5.0), "never leaves 0 V"),
+])
+def test_start_state_wrong_fails(tmp_path, case, message):
+    path = tmp_path / "start_state.txt"
+    path.write_text(start_state_block(**case))
+    with pytest.raises(measure.InputError, match=re.escape(message)):
+        measure.check_start_state(str(path))
+    # a bad start fails in either place of a tempco file
+    path.write_text(start_state_block() + start_state_block(**case))
+    with pytest.raises(measure.InputError, match="run 2"):
+        measure.check_start_state(str(path))
+    path.write_text(start_state_block(**case) + start_state_block())
+    with pytest.raises(measure.InputError, match="run 1"):
+        measure.check_start_state(str(path))
+
+
+def test_start_state_settled_and_on_vcc_passes_small_moves(tmp_path):
+    path = tmp_path / "start_state.txt"
+    path.write_text(start_state_block(vbp=0.004, vbp_before=0.0))
+    assert measure.check_start_state(str(path)) == 1
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no header"),
+    (START_HEADER + "\n", "fewer than two rows"),
+    (start_state_block(header="time v(vcc_src) v(vcc) v(vdd) v(xdut.vbp)"), "expected"),
+    (start_state_block().split("\n", 1)[1], "values before a header"),
+    (start_state_block().replace("1.800000000e+00", "nan", 1), "not finite"),
+    (start_state_block() + "1.0 2.0\n", "2 fields"),
+])
+def test_start_state_garbled_fails(tmp_path, text, message):
+    path = tmp_path / "start_state.txt"
+    path.write_text(text)
+    with pytest.raises(measure.InputError, match=message):
+        measure.check_start_state(str(path))
+
+
+def test_cli_without_start_state_gives_no_figure(tmp_path):
+    write_table(tmp_path, "ramp10", ramp_table())
+    (tmp_path / "start_state.txt").unlink()
+    result = run_cli("ramp10", "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "missing start state" in result.stderr
+    assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
+    (tmp_path / "start_state.txt").write_text(start_state_block(vbp=0.75))
+    result = run_cli("ramp10", "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "not at VCC" in result.stderr
+
+
 def test_missing_input_fails(tmp_path):
     result = run_cli("ramp10", "--dir", str(tmp_path))
     assert result.returncode != 0
@@ -848,6 +951,7 @@ def test_cli_enblq(tmp_path):
 
 def run_case(tmp_path, case, bench, deck=None):
     shutil.copy(CASES / case, tmp_path / f"{bench}.txt")
+    (tmp_path / "start_state.txt").write_text(start_state_block())
     return run_cli(bench, "--dir", str(tmp_path), "--deck", str(deck or ROOT / "bench" / f"{bench}.sp"))
 
 

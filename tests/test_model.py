@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -147,17 +148,135 @@ def test_box_both_orders():
     assert core.box_pct([1.21, 1.20, 1.19], 1.20) == pytest.approx(100 * 0.02 / 1.20)
 
 
-def test_falling_crossing_takes_the_first_fall():
+def bench_module():
     from importlib import util
     spec = util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
     module = util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    return module
+
+
+def test_falling_crossing_takes_the_first_fall():
+    module = bench_module()
     sweep = [0.61, 0.605, 0.60, 0.595, 0.59]
     print("a comparator output falling between 0.605 and 0.600 V, in both orders of its levels")
     assert module.falling_crossing(sweep, [3.3, 3.3, 0.0, 0.0, 0.0], [1.65] * 5) == pytest.approx(0.6025)
     assert module.falling_crossing(sweep, [3.3, 2.0, 0.0, 3.3, 0.0], [1.65] * 5) == pytest.approx(0.605 - 0.005 * 0.35 / 2.0)
     with pytest.raises(module.BenchError):
         module.falling_crossing(sweep, [0.0] * 5, [1.65] * 5)
+
+
+# res_xhigh_po's body temperature coefficient in the model's decks
+
+class DeckWritten(Exception):
+    pass
+
+
+def model_env(tmp_path, res="high", corner_factor="1"):
+    """A corner's header as signoff writes it, and the project's cells, in a bench folder."""
+    kit = tmp_path / f"parameters_res_{res}.spice"
+    step = {"high": "300.0", "nom": "0.0", "low": "-300.0"}[res]
+    kit.write_text(f".param sw_sky130_fd_pr__res_xhigh_po_rs = {{2000.0+corner_factor*{step}}} "
+                   "+ process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* ss_cold\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n"
+                      f".param corner_factor={corner_factor}\n.include {kit}\n.temp -40\n.param vdd=2.7\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "netlist" / f"{name}.spice").read_text() for name in
+                             ("bg_pnp", "bg_res", "bg_ota", "bg_start", "tap_string", "div_vcc", "div_vdd",
+                              "bor_cmp", "enbl_cmp")))
+    return {"header": str(header), "netlist": str(cells), "dir": tmp_path, "vdd": 2.7, "temp": -40.0,
+            "vcore": 1.8, "res": res, "corner": "ss_cold"}
+
+
+def written_decks(module, env, monkeypatch):
+    """The text of every deck the bench writes, by name, stopped before ngspice runs."""
+    decks = {}
+
+    def record(env, name, text, outputs):
+        decks[name] = text
+        raise DeckWritten(name)
+
+    monkeypatch.setattr(module, "run", record)
+    seed = {n: 0.5 for n in module.SEED_NODES}
+    sens = {"unit": 1e-6, "tail": 4e-6, "vsg": 1.0, "v06": 0.6, "seed": seed, "v12": 1.2}
+    bias = [{"out12": 1.23, "lv1": 0.7, "lv2": 0.7, "e2": 0.65}] * len(module.TEMPERATURES)
+    for call in (lambda: module.pnp_curves(env), lambda: module.resistor_values(env, bias),
+                 lambda: module.whole_core(env), lambda: module.sensitivities(env),
+                 lambda: module.gm_over_id(env, sens), lambda: module.comparator_trips(env, sens, 0.25, 0.4),
+                 lambda: module.strip_noise_check(env, 1.0), lambda: module.input_noise(env, sens, 1.0)):
+        with pytest.raises(DeckWritten):
+            call()
+    return decks
+
+
+ANALYSIS = re.compile(r"^(op|dc|tran|ac|noise)\b")
+
+
+def test_every_deck_with_a_poly_strip_puts_the_body_tc_back(tmp_path, monkeypatch):
+    module = bench_module()
+    decks = written_decks(module, model_env(tmp_path), monkeypatch)
+    print("res_tc.py before the first analysis in every deck that holds res_xhigh_po, pointed at that deck")
+    assert set(decks) == {"pnp", "resistors", "core", "sens", "gm", "trips", "strip_noise", "noise"}
+    # the PNP deck holds bg_pnp alone and the trip deck bor_cmp alone, neither with a poly strip
+    for cell in ("bg_pnp", "bor_cmp"):
+        assert "res_xhigh_po" not in (ROOT / "netlist" / f"{cell}.spice").read_text()
+    carrying = {"resistors", "core", "sens", "gm", "strip_noise", "noise"}
+    for name, text in decks.items():
+        control = text.split(".control\n", 1)[1].splitlines()
+        if name not in carrying:
+            assert "res_tc" not in text
+            continue
+        first = next(k for k, line in enumerate(control) if ANALYSIS.match(line))
+        steps = [control.index(line) for line in module.res_tc_lines(name)]
+        assert steps == sorted(steps) and steps[-1] < first, name
+        assert f"--deck {name}.sp" in text
+        assert f"python3 {ROOT / 'bench' / 'res_tc.py'} " in text
+
+
+def test_res_tc_reads_the_corner_from_a_deck_the_bench_wrote(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "bench"))
+    import res_tc
+    module = bench_module()
+    for res, corner_factor, rs in (("high", "1", 2300.0), ("low", "1", 1700.0), ("nom", "1", 2000.0)):
+        folder = tmp_path / res
+        folder.mkdir()
+        decks = written_decks(module, model_env(folder, res, corner_factor), monkeypatch)
+        print(f"res {res}: the deck's own lines give rs = {rs:g} Ohm/sq")
+        for name in ("resistors", "noise"):
+            deck = folder / f"{name}.sp"
+            deck.write_text(decks[name])
+            assert res_tc.read_rs(str(deck)) == pytest.approx(rs)
+
+
+def fake_ngspice(module, monkeypatch, log):
+    class Done:
+        returncode = 0
+        stdout = log
+        stderr = ""
+    monkeypatch.setattr(module.subprocess, "run", lambda *args, **kwargs: Done())
+
+
+def test_run_refuses_a_deck_whose_body_tc_was_not_put_back(tmp_path, monkeypatch):
+    module = bench_module()
+    env = {"dir": tmp_path}
+    text = "* deck\n.control\n" + "\n".join(module.res_tc_lines("resistors")) + "\nop\n.endc\n"
+    # ngspice's echo drops the script's commas
+    done = "res_tc: 108 res_xhigh_po bodies tc1 = -2.4700e-03 tc2 = 2.70e-06 tnom 25 C\n"
+    fake_ngspice(module, monkeypatch, "Doing analysis at TEMP = 27\n" + done)
+    module.run(env, "resistors", text, [])
+    print("no echo of res_tc.ngs, no body altered, or a script pointed at another deck: the run fails")
+    for log in ("Doing analysis at TEMP = 27\n", "res_tc: 0 res_xhigh_po bodies tc1 = -2.4700e-03\n",
+                "res_tc: the deck includes 0 kit resistor parameter files, not one\n"):
+        fake_ngspice(module, monkeypatch, log)
+        with pytest.raises(module.BenchError):
+            module.run(env, "resistors", text, [])
+    fake_ngspice(module, monkeypatch, done)
+    with pytest.raises(module.BenchError):
+        module.run(env, "core", text, [])
+    print("a deck without the script needs no echo")
+    fake_ngspice(module, monkeypatch, "Doing analysis at TEMP = 27\n")
+    module.run(env, "pnp", "* deck\n.control\nop\n.endc\n", [])
 
 
 # garbled or missing input
