@@ -144,7 +144,13 @@ cl_core_rst_n core_rst_n 0 20f
 *   ss_cold). The release hangs on V12's settling through ENBL_Q's 2 us delay: with 0.3 to 0.5 us
 *   steps there it moved by up to 0.3 us; with this pair it is within 0.03 us at ss_cold, and
 *   0.09 us at tt, of a run of the old deck with a 0.1 us largest step.
+* - clamp pair, 7.5 us: steps of 0.27 to 0.5 us while VCC's source is between 1.1 and 2.1 V, where
+*   the VCC-absent clamp lets go (1.28 to 1.76 V) and the kick starts; in the 1 ms ramps trtol=1
+*   alone let a 1.25 us step cross the clamp's edge at ss_cold and land on VBP 0.85 V above VCC
+*   (restart from 1.5 V, development copy of this deck saving the core's nodes), after which the
+*   core stayed at V12 = 1.34 V with LOOP_OK low to the end of the run.
 .func pace_on(u) {u*u*(3-2*u)}
+.func pace_clamp(v) {min(max((v-1.1)/0.1, 0), 1)*min(max((2.1-v)/0.1, 0), 1)}
 .func pace_coarse(t) {pwl(t, 0,1, 356u,1, 361u,0, 391u,0, 396u,1, 452u,1, 457u,0, 487u,0, 492u,1,
 + 642u,1, 647u,0, 677u,0, 682u,1, 704u,1, 709u,0, 1699u,0, 1704u,1, 1728u,1, 1733u,0, 1763u,0,
 + 1768u,1, 1788u,1, 1793u,0, 2783u,0, 2788u,1, 2874u,1, 2879u,0, 3869u,0, 3874u,1, 1,1)}
@@ -160,6 +166,10 @@ bpace_c pace_c 0 v = pace_on(pace_fine(time))*sin(6.2831853*time/3u)
 cpace_c pace_c 0 1p
 bpace_d pace_d 0 v = pace_on(pace_fine(time))*cos(6.2831853*time/3u)
 cpace_d pace_d 0 1p
+bpace_e pace_e 0 v = pace_on(pace_clamp(v(vcc_src)))*sin(6.2831853*time/7.5u)
+cpace_e pace_e 0 1p
+bpace_f pace_f 0 v = pace_on(pace_clamp(v(vcc_src)))*cos(6.2831853*time/7.5u)
+cpace_f pace_f 0 1p
 
 * a tight truncation-error control keeps ngspice's Newton steps out of res_xhigh_po's negative-resistance
 * branch (hundreds of volts across a strip) at the start-up's fast edges (false solutions at ss_cold);

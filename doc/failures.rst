@@ -557,6 +557,22 @@ Reset released late at ss_cold
    2.4 MOhm of poly, an RC delay, which gave 5.99 constants at ss_cold against 3.24 at ff_hot, as the
    Schmitt's trip moves with the corner as a fraction of VCC.
 
+Cold start after a VCC-off gap still late at ss_cold
+   Symptom: in the sequence at ss_cold the ramps after the 20 us VCC-off gap and after the fast
+   switch-off release 10.32 us after VCC crosses 2.7 V (``signoff sim ... sequence --corner
+   ss_cold``, 2026-12-27), against 8.94 us for ramp10 from the state in use; a development copy of
+   ramp10 with a 20 us gap at 0 V gave 10.37 us. Cause, partly found: after 20 us at 0 V the core's
+   nodes are not yet at that state (TAIL 0.48 V, LOOP_OK 0.63 V, HOLD and XHOLD -0.05 V), and X's
+   hold lasts 5 us after the crossing instead of 4.4. Tried and not kept: LOOP_OK grounded by the
+   clamp too (an NMOS on CLR); LOOP_OK was then 0 V at the ramp's start, and the release was
+   10.37 us again. Open (function, restart_mismatch).
+
+VCC_OK late on the sequence's VCC dip at ss_cold
+   Symptom: VCC_OK, VDD_OK and RST_N fell 1.4 us after VCC passed 2.4 V on the 50 mV/us dip, against
+   the sequence's 1 us (same run); they had met it before the benches gave res_xhigh_po its
+   temperature coefficient. Cause: with the coefficient every bias unit is about 15% smaller at
+   -40 C with resistors high, and bor_cmp's delay grows with it. Open (function).
+
 Benches
 -------
 
@@ -662,6 +678,17 @@ Benches without the resistor's temperature coefficient and with VDD at 0 V
    VBP at VCC and settled. At ss_cold the release then reads 8.940 us against 8.923 us from the
    operating point. With the coefficient the temperature box reads 1.247% at tt (tempco, same
    command at tt), over its 1.2% limit (open, tempco_box).
+
+Sequence's core stuck after a large step across the clamp's edge
+   Symptom: after the 1 ms restart from 1.5 V at ss_cold V12 settled at 1.34 V with LOOP_OK and
+   ENBL low to the end of the run (sequence at ss_cold, 18 wrong states; the same restart in a
+   development copy of ramp1ms with a 5 us largest step and trtol=1 started normally). Cause: in
+   the sequence's quiet spans the step may grow to 5 us; one 1.25 us step crossed the VCC-absent
+   clamp's release and landed on VBP 0.85 V above VCC and TAIL at 2.86 V, which no device can
+   drive, and the core went from there into a state with the tail boost on. Fix: a third pacer
+   pair holds 0.27 to 0.5 us steps while VCC's source is between 1.1 and 2.1 V; the sequence then
+   counts 5 wrong states at ss_cold, the two late cold starts and the three flags above, with 30%
+   more rows (16304 against 12459).
 
 Layout
 ------
