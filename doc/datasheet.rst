@@ -320,8 +320,8 @@ comparator's bandwidth and divided by the divided supply's slope (``model/noise.
 estimate, not a measurement: ngspice devices are silent in a transient run.
 
 Model figures at the three corners (``signoff sim signoff/needle_guard.toml model --corner C
---samples 0`` at commit 2294534, 2026-12-26; the enbl_cmp that came after it changes only the ENBL
-trip's sigma, whose figure at tt is from the CI run named under Electrical characteristics):
+--samples 0``, development runs of 2026-12-27 with the netlists of commit b578dcd; every block run
+gives res_xhigh_po its body temperature coefficient, ``bench/res_tc.py``):
 
 .. list-table::
    :header-rows: 1
@@ -332,57 +332,53 @@ trip's sigma, whose figure at tt is from the CI run named under Electrical chara
      - ss_cold
      - ff_hot
    * - Model V12 against the whole extracted core, largest difference over -40 to 125 C (row model_tap at tt, at most 5 mV)
-     - 1.32 mV
-     - 0.61 mV
-     - 1.30 mV
-   * - Temperature box of V12 as simulated (ngspice drops res_xhigh_po's temperature coefficient)
-     - 0.30%
-     - 0.32%
-     - 0.31%
-   * - Temperature box with the kit's tc1/tc2 of res_xhigh_po restored (separate estimate)
-     - 1.04%
-     - 1.06%
-     - 1.04%
+     - 1.58 mV
+     - 1.02 mV
+     - 1.71 mV
+   * - Temperature box of V12 over -40 to 125 C
+     - 1.03%
+     - 1.05%
+     - 1.03%
    * - OTA input offset sigma (pair and mirror)
      - 0.45 mV
      - 0.45 mV
      - 0.45 mV
    * - bor_cmp input offset sigma
      - 0.83 mV
-     - 0.89 mV
-     - 0.78 mV
+     - 0.92 mV
+     - 0.75 mV
    * - V12 sigma
-     - 5.61 mV
-     - 5.62 mV
-     - 5.52 mV
+     - 5.63 mV
+     - 5.66 mV
+     - 5.50 mV
    * - V06 sigma
      - 2.84 mV
-     - 2.84 mV
-     - 2.79 mV
+     - 2.86 mV
+     - 2.78 mV
    * - VCC_OK falling threshold sigma
      - 12.3 mV
-     - 12.4 mV
-     - 12.1 mV
+     - 12.5 mV
+     - 12.0 mV
    * - VDD_OK falling threshold sigma
-     - 7.45 mV
-     - 7.51 mV
-     - 7.30 mV
+     - 7.47 mV
+     - 7.57 mV
+     - 7.27 mV
    * - rms noise at the VCC comparator's inputs, over its bandwidth
      - 290 uV
-     - 250 uV
-     - 314 uV
+     - 257 uV
+     - 299 uV
    * - Reset-threshold jitter estimate, 10 us VCC ramp
      - 3.5 ns
-     - 3.7 ns
-     - 3.5 ns
+     - 3.8 ns
+     - 3.3 ns
    * - Reset-threshold jitter estimate, 1 ms VCC ramp
-     - 261 ns
-     - 276 ns
-     - 254 ns
+     - 260 ns
+     - 286 ns
+     - 238 ns
    * - VDD_OK threshold jitter estimate, 10 mV/us VDD ramp
      - 66 ns
-     - 56 ns
-     - 71 ns
+     - 58 ns
+     - 67 ns
 
 Over 1 Hz to 1 GHz the noise at the comparator inputs is dominated by flicker noise of two small
 2/1 nfets in bg_ota's bias (the tail copy and the bias diode), about 127 uV each at tt.
@@ -530,7 +526,7 @@ sign-off.
   overshoot of up to 30.3% at ss, -40 C, 3.6 V and assist leakage of 51 to 192 nA read early in
   the bench's window; the 10 us ramp's 50 ns time step moves the ENBL error by 5.6% when halved;
   CI takes 32.4 minutes on 8 cores, against 25.
-- The temperature figures use ngspice's res_xhigh_po, which has no temperature coefficient; with
-  the kit's coefficient restored the model estimates a tap box of about 1.04%, against 0.32%
-  simulated and a limit of 1.2%.
+- Temperature box: every bench gives res_xhigh_po the kit's body temperature coefficient, which
+  ngspice drops (``bench/res_tc.py``); with it the tap's box over -40 to 125 C is 1.25% at tt on
+  the transistors (tempco) and 1.03% in the model, against a limit of 1.2% (open, tempco_box).
 - All offsets and accuracies are before trim; the trim of R3 is later work.

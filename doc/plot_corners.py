@@ -35,9 +35,12 @@ def corners():
 
 
 def find_run(folder):
-    found = sorted(Path(folder).glob("**/ramp10.txt"))
+    """The nominal run: the ramp10.txt whose folder is named after a corner (rows with `at` add
+    runs in folders such as ss_cold_vdd_3.6, which are left out)."""
+    known = corners()
+    found = sorted(p for p in Path(folder).glob("**/ramp10.txt") if p.parent.name in known)
     if len(found) != 1:
-        raise SystemExit(f"plot_corners: expected one ramp10.txt under {folder}, found {len(found)}")
+        raise SystemExit(f"plot_corners: expected one nominal ramp10.txt under {folder}, found {len(found)}")
     return found[0]
 
 

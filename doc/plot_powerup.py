@@ -15,9 +15,11 @@ import measure  # noqa: E402
 
 def main(folder, out):
     # Find the run's waveform file
-    found = sorted(Path(folder).glob("**/ramp10.txt"))
+    # the nominal tt run; rows with `at` add runs in folders such as tt_vdd_3.6, left out here
+    found = sorted(p for p in Path(folder).glob("**/ramp10.txt") if p.parent.name == "tt")
     if len(found) != 1:
-        raise SystemExit(f"plot_powerup: expected one ramp10.txt under {folder}, found {len(found)}")
+        raise SystemExit(f"plot_powerup: expected one ramp10.txt of the nominal tt run under {folder}, "
+                         f"found {len(found)}")
     table = measure.read_table(str(found[0]))
     t, vcc, v12, enbl, rst_n = measure.columns(table, "time", "vcc", "v12", "enbl", "rst_n")
 
