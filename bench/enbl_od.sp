@@ -48,6 +48,11 @@ save v(vcc) v(enbl) v(lv2_shifted) v(lv2)
 * (30 at each corner) gave the same overdrive to the last printed digit, 7.08 to 19.39 mV; first samples
 * 692 -> 360 rows at tt, 703 -> 341 at ss_cold, 672 -> 396 at ff_hot; signoff CPU 606 -> 394 s for the 90 runs
 stop when time > 40u when v(enbl) < 0.3
+* trtol=1: at ngspice's default, ss_cold sample 18 left the physical solution on the way up (VCC 49 mV
+* above its source, LV2 at 1.07 V and LV3 at 1.53 V, ENBL low; current into the supply, which no device
+* here gives) in the CI run of commit b9ef16f; with trtol=1 it starts and gives 14.03 mV, and samples 1
+* to 3 move by at most 0.04 mV at 40% more CPU (development copies without the stop, 2026-12-27)
+option trtol=1
 tran 20n 240u 0 0.4u uic
 
 * find the added voltage at the last moment ENBL was high, once the ramp has started

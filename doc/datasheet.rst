@@ -145,7 +145,7 @@ capacitors high) and ff_hot (fast, 3.6 V, 125 C, resistors and capacitors low). 
 Electrical characteristics
 --------------------------
 
-Figures of the CI run of commit b8c58b3 (2026-12-26), the four core leaves simulated from their extracted layouts
+Figures of the CI run of commit b9ef16f (2026-12-27), the four core leaves simulated from their extracted layouts
 (capacitance only) and the rest from the schematic with estimated wire loads. Min and max are
 over the three corners; mismatch rows give the worst of 30 fixed-seed samples at each corner. The
 complete table, every row with its samples' mean and sigma, is ``doc/datasheet_table.rst``
@@ -163,39 +163,39 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      - Mismatch, worst
    * - 1.2 V tap V12 (V)
      - 1.128 to 1.272
-     - 1.1978
-     - 1.2002
-     - 1.1974
-     - 1.1330 (ff_hot sample 25)
+     - 1.1943
+     - 1.2004
+     - 1.2081
+     - 1.1650 (ff_hot sample 25)
    * - Temperature box of V12, -40 to 125 C (%)
      - at most 1.2
      -
-     - 0.323
+     - 1.248 (pending)
      -
      -
    * - Drift (ppm/C, stretch)
      - at most 40
      -
-     - 19.6
+     - 75.6
      -
      -
    * - VCC current at 3.3 V, 27 C (uA)
      - at most 30
      -
-     - 18.00
+     - 18.08
      -
      -
    * - 10 us ramp: tap within 2%, after VCC crosses 2.7 V (us)
      - at most 10
-     - 8.07
-     - 6.88
-     - 6.14
+     - 9.16
+     - 6.92
+     - 5.55
      -
    * - 10 us ramp: reset release after VCC crosses 2.7 V (us)
      - at most 10
-     - 9.30
-     - 7.21
-     - 5.75
+     - 8.94
+     - 6.75
+     - 5.08
      -
    * - 1 ms ramp: settle and release after 2.7 V (us)
      - at most 10
@@ -205,79 +205,79 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
    * - Tap error at the ENBL rising edge, 10 us ramp (%)
      - at most 10
-     - 1.97
-     - 3.60
-     - 0.09
-     - 4.73 (tt sample 20)
+     - 2.36
+     - 3.77
+     - 1.01
+     - 4.94 (tt sample 3)
    * - Tap error at the ENBL rising edge, 1 ms ramp (%)
      - at most 10
-     - 2.02
-     - 5.31
-     - 4.12
-     - 7.66 (tt sample 28); no value in ss_cold sample 12 (pending)
+     - 0.57
+     - 4.99
+     - 0.14
+     - 7.89 (tt sample 16); no value in ss_cold sample 12 (pending)
    * - Overshoot of V12 over its final value, 10 us ramp (%)
      - at most 5
-     - 12.9
-     - 8.8
-     - 8.4
-     - 18.0 (ss_cold sample 30; pending)
+     - 17.9 (pending)
+     - 7.5 (pending)
+     - 7.5 (pending)
+     - 24.2 (ss_cold sample 30; pending)
    * - VDD_OK falling threshold, 10 mV/us (V)
      - 1.38 to 1.62
-     - 1.4751
-     - 1.4812
-     - 1.4819
-     - 1.4021 (ff_hot sample 25)
+     - 1.4679
+     - 1.4813
+     - 1.4979
+     - 1.4452 (ff_hot sample 25)
    * - VDD_OK delay, 1 V/us step 1.8 to 1.3 V (us)
      - at most 2
-     - 1.07
+     - 1.26
      - 0.87
-     - 0.77
+     - 0.59
      -
    * - VDD_OK hysteresis (mV)
      - 15 to 45
-     - 29.6
+     - 31.1
      - 30.6
-     - 33.3
+     - 32.4
      -
    * - VCC_OK falling threshold (V)
      - 2.208 to 2.592
-     - 2.3889
-     - 2.3960
-     - 2.3929
+     - 2.3814
+     - 2.3962
+     - 2.4138
      -
    * - VCC_OK hysteresis (mV)
      - 25 to 75
-     - 38.2
+     - 39.1
      - 41.6
-     - 47.3
+     - 47.2
      -
    * - Loop phase margin (deg) / gain margin (dB)
      - at least 45 / 10
-     - 61.6 / 14.2
+     - 60.6 / 14.0
      - 58.2 / 13.2
-     - 62.1 / 14.1
+     - 64.4 / 14.6
      -
    * - ENBL_Q delay over V06's loaded time constant
      - at least 3
-     - 5.22
-     - 4.27
-     - 3.27
+     - 3.44
+     - 3.63
+     - 3.38
      -
    * - Tap at VCC = 2.7 V against its final value, 1 ms ramp (%)
      - at most 0.5
-     - 0.018
-     - 0.024
-     - 0.043
-     - 5.01 (ff_hot sample 25; pending)
+     - 0.023
+     - 0.025
+     - 0.010
+     - 3.27 (ff_hot sample 25); no value in ss_cold sample 12 (pending)
    * - 0.6 V, 1 V/us VCC glitch: tap move (mV, stretch)
      - at most 30
-     - 75.9
-     - 85.3
-     - 87.3
+     - 81.8
+     - 84.8
+     - 73.7
      -
    * - Whole monitor with por_seq: wrong states in the mode sequence
      - 0
-     - 2 (pending)
+     - 5 (pending)
      - 0
      - 0
      -
@@ -286,7 +286,7 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
      -
      -
-     - 14 (ss_cold sample 12), 1 or 2 in 8 more ss_cold samples; 0 at tt and ff_hot (pending)
+     - 3 (ss_cold sample 12), 1 in 6 more ss_cold samples; 0 at tt and ff_hot (pending)
    * - OTA input offset sigma (mV)
      - at most 0.5
      -
@@ -296,7 +296,7 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
    * - Model against the extracted tap, -40 to 125 C (mV)
      - at most 5
      -
-     - 1.32
+     - 1.58
      -
      -
    * - por_seq logic bench failures; routed setup / hold slack (ns); routing DRC
@@ -386,7 +386,9 @@ Over 1 Hz to 1 GHz the noise at the comparator inputs is dominated by flicker no
 Model against the mismatch runs
 -------------------------------
 
-The model's sigmas against two mismatch runs: the 30 fixed-seed samples of the CI run of commit b8c58b3 (2026-12-26), and one
+The model's sigmas against two mismatch runs, both made before the benches gave res_xhigh_po its
+temperature coefficient and started from the state in use, and not repeated since: the 30 fixed-seed
+samples of the CI run of commit b8c58b3 (2026-12-26), and one
 200-sample run of ramp10 and vddok_ramp at ss_cold and ff_hot made outside CI with ``make mc``
 (commit 2294534, 2026-12-25 23:14 to 2026-12-26 00:01, 46.6 minutes on 4 workers, 10,781 CPU
 seconds; one vddok_ramp sample at each corner gave no value, ss_cold sample 123 and ff_hot sample
@@ -436,8 +438,7 @@ Start-up sequence and timing
 
 While VCC is under 1.3 to 1.8 V the VCC-absent clamp holds the outputs low and ties the bias line
 VBP to VCC, so a ramp from a partly discharged VCC, or after a VCC-off gap with VDD up, starts as a
-cold start. On a
-VCC ramp, with VDD at 1.8 V (figures of the 10 us ramp at tt, bench ramp10, RUN_RAMP10):
+cold start. On a VCC ramp, with VDD at 1.8 V (figures of the 10 us ramp at tt, bench ramp10, RUN_RAMP10):
 
 1. A weak kick on the bias line brings VBP up; a bias sense ends it at half the running current.
 2. While the amplifier's input pair is still off, its tail is pre-charged and X is held on a
@@ -452,8 +453,10 @@ VCC ramp, with VDD at 1.8 V (figures of the 10 us ramp at tt, bench ramp10, RUN_
 7. por_seq sees RSTN_1V8 through two flops and releases CORE_RST_N HOLD_CYCLES clock edges later
    (256 at 24 MHz, 10.7 us, in the product; 2 at 500 kHz in the sequence bench).
 
-Timing on the 10 us ramp (CI run of commit b8c58b3, 2026-12-26): the tap is within 2% of its final value 6.9, 8.1 and 6.1 us
-after VCC crosses 2.7 V at tt, ss_cold and ff_hot, and RST_N rises 7.2, 9.3 and 5.8 us after it.
+Timing on the 10 us ramp from VDD up and VCC at 0 V (CI run of commit b9ef16f, 2026-12-27): the tap is
+within 2% of its final value 6.9, 9.2 and 5.6 us after VCC crosses 2.7 V at tt, ss_cold and ff_hot,
+and RST_N rises 6.8, 8.9 and 5.1 us after it; at ss, -40 C with VCC ramped to 3.6 V it rises 9.7 us
+after the crossing (row release_vdd_up).
 On the 1 ms ramp both happen before VCC reaches 2.7 V. ENBL and RST_N rise exactly once on every
 ramp, at every corner and mismatch sample (rows enbl_once and rstn_once).
 
@@ -497,36 +500,40 @@ Curves
 Known limits
 ------------
 
-Every row below is missed in the CI run of commit b8c58b3 and listed in ``signoff/pending``
-with its reason; none is waived. The verdict of that run is SIGNOFF OPEN, which is not a
-sign-off.
+Every row below is missed in the CI run of commit b9ef16f (2026-12-27) and listed in
+``signoff/pending`` with its reason; none is waived. The verdict of that run is not a sign-off.
 
-- Start-up overshoot: V12 overshoots its final value by 8.4 to 12.9% on the 10 us ramp at the
-  three corners, and by up to 18.0% under mismatch, against the project's 5% bound (rows
-  startup_overshoot and startup_overshoot_mismatch). At ss_cold the bias current stays above its
-  running value for microseconds after the kick while X is held; at tt and ff_hot the end of the
-  ENBL comparator's tail boost dips the tap. ENBL is not affected: it rises once, with the tap
-  within 4.7% of final at worst on the 10 us ramp.
-- Cold starts at ss_cold: the reset is released 9.3 us after VCC crosses 2.7 V at nominal ss_cold,
-  and 10.0 to 10.8 us in 8 of 30 ss_cold mismatch samples (power-up and the restart from 0.5 V,
-  row restart_mismatch); in the sequence at ss_cold the ramps after the 20 us VCC-off gap and after
-  the fast switch-off release 10.8 and 10.3 us after the crossing (row function, 2 wrong states;
-  0 at tt and ff_hot). The restarts from 1.0 and 1.5 V now release in time, since the bias line
-  is emptied while VCC is low; tt and ff_hot release within 8.7 us in every sample.
-- One ss_cold mismatch sample (12 of 30): the bias generator's mismatch starves the amplifier's
-  second stage, LOOP_OK never rises and ENBL stays low on the 1 ms ramp (row
-  enbl_ramp1ms_mismatch gives no value) and after the restarts.
-- Line regulation in one ff_hot mismatch sample (25 of 30): the tap falls 5.0% as VCC rises from
-  2.7 to 3.6 V on the 1 ms ramp, so it settles 194 us late (rows startup and line_2v7_mismatch).
-- OTA input offset sigma: 0.506 mV over 30 samples at tt, against at most 0.5 mV (the model
-  predicts 0.45 mV); bg_ota's own configuration loses 2 of 90 runs of its offset bench.
-- The VCC glitch (stretch row, not binding): a 0.6 V, 1 V/us glitch moves the tap by up to 87 mV,
-  against a goal of 30 mV.
-- Project items also open: the corner crossings (doc/crossings.rst, commit 014c24f) show
-  overshoot of up to 30.3% at ss, -40 C, 3.6 V and assist leakage of 51 to 192 nA read early in
-  the bench's window; the 10 us ramp's 50 ns time step moves the ENBL error by 5.6% when halved;
-  CI takes 32.4 minutes on 8 cores, against 25.
 - Temperature box: every bench gives res_xhigh_po the kit's body temperature coefficient, which
   ngspice drops (``bench/res_tc.py``); with it the tap's box over -40 to 125 C is 1.25% at tt on
-  the transistors (tempco) and 1.03% in the model, against a limit of 1.2% (open, tempco_box).
+  the transistors (tempco) and 1.03% in the model, against a limit of 1.2% (row tempco_box); the
+  drift is 75.6 ppm/C against the stretch goal of 40.
+- Start-up overshoot: V12 overshoots its final value by 7.5 to 17.9% on the 10 us ramp at the
+  three corners, and by up to 24.2% under mismatch, against the project's 5% bound (rows
+  startup_overshoot and startup_overshoot_mismatch). At ss_cold the bias current stays above its
+  running value for microseconds after the kick while X is held; at tt and ff_hot the end of the
+  ENBL comparator's tail boost dips the tap. ENBL rises once on the 10 us ramp, with the tap
+  within 4.9% of final at worst.
+- Cold starts at ss_cold: from VDD up and VCC at 0 V the reset is released 8.9 us after VCC
+  crosses 2.7 V (9.7 us with VCC ramped to 3.6 V), but a cold start after a 20 us VCC-off gap or
+  the fast switch-off releases 10.3 us after it in the sequence (row function, 5 wrong states at
+  ss_cold with the item below; 0 at tt and ff_hot), and the restart from 0.5 V releases 10.1 to
+  10.5 us after it in 6 of 30 ss_cold mismatch samples (row restart_mismatch); tt and ff_hot
+  release in time in every sample.
+- VCC_OK, VDD_OK and RST_N fall 1.4 us after VCC passes 2.4 V on the sequence's 50 mV/us dip at
+  ss_cold, against the sequence's 1 us (row function).
+- One ss_cold mismatch sample (12 of 30): the bias generator's mismatch starves the amplifier's
+  second stage, LOOP_OK never rises and ENBL stays low on the 1 ms ramp (rows enbl_ramp1ms_mismatch,
+  startup and line_2v7_mismatch give no value) and after the restarts.
+- Line regulation in one ff_hot mismatch sample (25 of 30): the tap falls 3.3% as VCC rises from
+  2.7 to 3.6 V on the 1 ms ramp, so it settles 147 us late (rows startup and line_2v7_mismatch).
+- OTA input offset sigma: 0.506 mV over 30 samples at tt, against at most 0.5 mV (the model
+  predicts 0.45 mV); bg_ota's own configuration gives 0.497, 0.494 and 0.794 mV at tt, ss_cold
+  and ff_hot.
+- The VCC glitch (stretch row, not binding): a 0.6 V, 1 V/us glitch moves the tap by up to 85 mV,
+  against a goal of 30 mV.
+- Project items also open: the corner crossings (doc/crossings.rst, commit 014c24f, before the
+  benches' corrections) show overshoot of up to 30.3% at ss, -40 C, 3.6 V and assist leakage of 51
+  to 192 nA read early in the bench's window; ENBL_Q's delay is 2.65 constants of V06 at ff,
+  125 C, 2.7 V (2.94 before, against 3); the 10 us ramp's 50 ns time step moves the ENBL error by
+  5.6% when halved; CI's account is 954 units against 300 (signoff/pending, ci_time).
 - All offsets and accuracies are before trim; the trim of R3 is later work.

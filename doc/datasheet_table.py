@@ -23,8 +23,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "needle_guard.toml"
 OUT = ROOT / "doc" / "datasheet_table.rst"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
-# "tt", "tt sample 7", or, for a row judged on a statistic of its samples, "tt, sigma of 30 samples"
-WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>[0-9]+)"
+# "tt", "tt sample 7", or, for a row judged on a statistic of its samples, "tt, sigma of 30 samples";
+# a row with `at` adds its settings after the corner, "ss_cold vdd=3.6"
+WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<at>(?: [a-z_]+=[-+0-9.eE]+)*)(?: sample (?P<sample>[0-9]+)"
                    r"|, (?P<statistic>[a-z0-9/]+) of (?P<count>[0-9]+) samples)?$")
 
 
@@ -77,6 +78,8 @@ def read_values(path, rows, corners):
             if (name, where) in seen:
                 raise TableError(f"{path}:{number}: {name} at {where} repeated")
             seen.add((name, where))
+            if match["at"] and "at" not in rows[name]:
+                raise TableError(f"{path}:{number}: {where!r} does not fit row {name}, which has no at")
             sample = int(match["sample"]) if match["sample"] else None
             statistic = match["statistic"]
             if statistic is not None:
@@ -88,7 +91,7 @@ def read_values(path, rows, corners):
             else:
                 case, count = "", None
             values.setdefault(name, []).append(
-                (match["corner"], sample, value, unit, entry["netlist"].strip(), case, count))
+                (match["corner"] + match["at"], sample, value, unit, entry["netlist"].strip(), case, count))
     if not seen:
         raise TableError(f"{path}: no values")
     return values
@@ -142,7 +145,8 @@ def table_lines(row, entries, corners):
     if "samples" not in row:
         by_corner = {entry[0]: entry[2] for entry in entries}
         count, _, _, least, greatest = statistics(list(by_corner.values()))
-        cases = ", ".join(corner for corner in corners if corner in by_corner)
+        cases = ", ".join(case for corner in corners for case in sorted(by_corner)
+                          if case.split(" ")[0] == corner)
         typ = by_corner.get("tt")
         return [(cases, number(least), number(typ), number(greatest), "", str(count), netlist)]
     lines = []

@@ -690,6 +690,14 @@ Sequence's core stuck after a large step across the clamp's edge
    counts 5 wrong states at ss_cold, the two late cold starts and the three flags above, with 30%
    more rows (16304 against 12459).
 
+ENBL overdrive bench in a false solution
+   Symptom: enbl_od gave no figure at ss_cold sample 18 (CI run of commit b9ef16f, the first with
+   res_xhigh_po's temperature coefficient); in a copy without the stop, VCC sat 49 mV above its
+   source with LV2 at 1.07 V, LV3 at 1.53 V and ENBL low from 20 us on. Cause: the solver left the
+   physical solution during the start-up (a current into the supply, which no device in the bench
+   gives). Fix: ``option trtol=1`` in the deck, as restart has; sample 18 then gives 14.03 mV, and
+   samples 1 to 3 move by at most 0.04 mV (development copies, ``--samples 18``, 2026-12-27).
+
 Layout
 ------
 

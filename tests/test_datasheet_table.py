@@ -147,3 +147,29 @@ def test_statistic_case_on_another_row_fails(tmp_path):
     (tmp_path / "values.csv").write_text(text)
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.render(tmp_path / "values.csv", "test")
+
+
+def test_row_with_at_keeps_each_setting(tmp_path):
+    corners, locked, own = datasheet_table.load_rows()
+    rows = {row["name"]: row for row in locked + own}
+    assert "at" in rows["release_vdd_up"]
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "release_vdd_up,ss_cold vdd=3.6,9.7,us,schematic\n"
+                    "release_vdd_up,ss_cold vdd=2.7,8.9,us,schematic\n")
+    values = datasheet_table.read_values(path, rows, corners)
+    lines = datasheet_table.table_lines(rows["release_vdd_up"], values["release_vdd_up"], corners)
+    assert lines[0][0] == "ss_cold vdd=2.7, ss_cold vdd=3.6"
+    assert (lines[0][1], lines[0][3], lines[0][5]) == ("8.9", "9.7", "2")
+
+
+def test_at_setting_on_a_row_without_at_fails(tmp_path):
+    corners, locked, own = datasheet_table.load_rows()
+    rows = {row["name"]: row for row in locked + own}
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nramp10_release,ss_cold vdd=3.6,9.7,us,schematic\n")
+    with pytest.raises(datasheet_table.TableError, match="has no at"):
+        datasheet_table.read_values(path, rows, corners)
+    path.write_text("row,where,value,unit,netlist\nrelease_vdd_up,ss_cold vdd=,9.7,us,schematic\n")
+    with pytest.raises(datasheet_table.TableError, match="unknown case"):
+        datasheet_table.read_values(path, rows, corners)

@@ -67,82 +67,80 @@ three VCC-domain outputs low.
 
 ## Results
 
-The extracted figures come from the CI run of commit b8c58b3 (`.ci/run`, that is `make test`, on a
-clean clone with an empty HOME, 2026-12-26), copied from its `build/signoff/needle_guard/spec/table.md`. In that run the
-four drawn leaves are simulated from their extractions (capacitance only, `signoff extract`);
+The figures come from the CI run of commit b9ef16f (`.ci/run`, that is `make test`, on a clean clone
+with an empty HOME, 2026-12-27), copied from its `build/signoff/needle_guard/spec/table.md`. Every
+bench gives res_xhigh_po the kit's body temperature coefficient, which ngspice drops
+(`bench/res_tc.py`), and every whole-monitor bench starts from the state in use, VDD up and VCC at
+0 V, which the measurement checks at the ramp's start (`bench/measure.py`). In that run the four
+drawn leaves are simulated from their extractions (capacitance only, `signoff extract`);
 tap_string, the dividers, the comparators, release, the down-shifters, vdd_por and the levels above
 (bg_core, needle_guard) stay schematic with their estimated wire loads, which is why signoff words
-each status "on the schematic". The schematic column is a separate run of the same netlists at the
-same commit with `signoff sim ... --schematic --samples 0` of the benches ramp10, ramp1ms, tempco,
-iq, vddok_ramp, vddok_step, glitch, loop, model, enblq, vccok and start_leak (nominal corners only,
-no mismatch), from which the drawn leaves' wiring is absent; the sequence, restart, ota_offset,
-enbl_od, logic and flow benches were not run there, so those say "not run". Corners
-are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high resistors and capacitors) and ff_hot (ff,
-3.6 V, 125 C, low); mismatch rows run 30 fixed-seed samples at each corner they name. "pending"
-means that the row is on `signoff/pending` with its reason; the run's verdict is SIGNOFF OPEN,
-which is not a sign-off. logic_bench and the flow rows are the reset logic's, run once.
+each status "on the schematic". A run of the schematic alone (`signoff sim ... --schematic`) was not
+repeated with the corrected benches. Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, high
+resistors and capacitors) and ff_hot (ff, 3.6 V, 125 C, low); mismatch rows run 30 fixed-seed
+samples at each corner they name. "pending" means that the row is on `signoff/pending` with its
+reason; the run's verdict is SIGNOFF OPEN, which is not a sign-off. logic_bench and the flow rows
+are the reset logic's, run once.
 
-| row | limit | schematic, nominal corners | extracted leaves: worst | where | status |
+| row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| tap | at least 1.128, at most 1.272 | 1.1975 V (ff_hot) | 1.1974 V | ff_hot | met on the schematic |
-| tap_mismatch | at least 1.128, at most 1.272 | not run | 1.133 V | ff_hot sample 25 | met on the schematic |
-| tempco_box | at most 1.2 | 0.3267 % (tt) | 0.3231 % | tt | met on the schematic |
-| drift | at most 40 | 19.799 ppm/C (tt) | 19.58 ppm/C | tt | met on the schematic (stretch) |
-| iq | at most 30 | 17.999 uA (tt) | 17.996 uA | tt | met on the schematic |
-| ramp10_settle | at most 10 | 4.027 us (ss_cold) | 8.07 us | ss_cold | met on the schematic |
-| ramp10_release | at most 10 | 6.914 us (ss_cold) | 9.298 us | ss_cold | met on the schematic |
-| ramp1ms_settle | at most 10 | 0 us (tt) | 0 us | tt | met on the schematic |
-| ramp1ms_release | at most 10 | 0 us (tt) | 0 us | tt | met on the schematic |
-| enbl_ramp10 | at most 10 | 8.0766 % (ff_hot) | 3.6035 % | tt | met on the schematic |
-| enbl_ramp10_mismatch | at most 10 | not run | 4.7328 % | tt sample 20 | met on the schematic |
-| enbl_ramp1ms | at most 10 | 4.2528 % (tt) | 5.3137 % | tt | met on the schematic |
-| enbl_ramp1ms_mismatch | at most 10 | not run |  % |  | not measured, pending |
-| startup | at most 10 | not run | 194.32 us | ff_hot sample 25 | missed on the schematic, pending |
-| vddok_fall | at least 1.38, at most 1.62 | 1.4751 V (ss_cold) | 1.4751 V | ss_cold | met on the schematic |
-| vddok_fall_mismatch | at least 1.38, at most 1.62 | not run | 1.4021 V | ff_hot sample 25 | met on the schematic |
-| vddok_delay | at most 2 | 1.065 us (ss_cold) | 1.065 us | ss_cold | met on the schematic |
-| glitch | at most 30 | 64.819 mV (ff_hot) | 87.344 mV | ff_hot | missed on the schematic (stretch) |
-| function_tt | at most 0 | not run | 0  | tt | met on the schematic |
-| function | at most 0 | not run | 2  | ss_cold | missed on the schematic, pending |
-| loop_pm | at least 45 | 57.917 deg (tt) | 58.205 deg | tt | met on the schematic |
-| loop_gm | at least 10 | 14.321 dB (tt) | 13.228 dB | tt | met on the schematic |
-| model_tap | at most 5 | 1.4056 mV (tt) | 1.3206 mV | tt | met on the schematic |
-| logic_bench | at most 0 | not run | 0  | tt | met |
-| flow_setup | at least 0 | not run | 19.984 ns | tt | met |
-| flow_hold | at least 0 | not run | 0.1144 ns | tt | met |
-| flow_drc | at most 0 | not run | 0  | tt | met |
-| ota_offset_sigma | at most 0.5 | not run | 0.50641 mV | tt, sigma of 30 samples | missed on the schematic, pending |
-| enbl_overdrive | at least 3 | not run | 7.08 mV | ff_hot sample 25 | met on the schematic |
-| assist_leakage | at most 5 | 0.050777 nA (ff_hot) | 0.059638 nA | ff_hot | met on the schematic |
-| restart_mismatch | at most 0 | not run | 14  | ss_cold sample 12 | missed on the schematic, pending |
-| enblq_delay | at least 3 | 3.525  (ff_hot) | 3.271  | ff_hot | met on the schematic |
-| startup_overshoot | at most 5 | 17.899 % (ss_cold) | 12.916 % | ss_cold | missed on the schematic, pending |
-| startup_overshoot_mismatch | at most 5 | not run | 17.956 % | ss_cold sample 30 | missed on the schematic, pending |
-| enbl_once | at least 1, at most 1 | 1  (tt) | 1  | tt | met on the schematic |
-| enbl_once_mismatch | at least 1, at most 1 | not run | 1  | tt sample 1 | met on the schematic |
-| rstn_once | at least 1, at most 1 | 1  (tt) | 1  | tt | met on the schematic |
-| rstn_once_mismatch | at least 1, at most 1 | not run | 1  | tt sample 1 | met on the schematic |
-| rstn_runt | at most 10 | 1.32 % (tt) | 0.81 % | ss_cold | met on the schematic |
-| rstn_runt_mismatch | at most 10 | not run | 1.98 % | tt sample 8 | met on the schematic |
-| line_2v7 | at most 0.5 | 0.0394 % (ff_hot) | 0.0431 % | ff_hot | met on the schematic |
-| line_2v7_mismatch | at most 0.5 | not run | 5.0068 % | ff_hot sample 25 | missed on the schematic, pending |
-| vccok_fall | at least 2.208, at most 2.592 | 2.3889 V (ss_cold) | 2.3889 V | ss_cold | met on the schematic |
-| vccok_hysteresis | at least 25, at most 75 | 38.06 mV (ss_cold) | 38.186 mV | ss_cold | met on the schematic |
-| vddok_hysteresis | at least 15, at most 45 | 33.219 mV (ff_hot) | 33.339 mV | ff_hot | met on the schematic |
+| tap | at least 1.128, at most 1.272 | 1.2081 | V | ff_hot | met on the schematic |
+| tap_mismatch | at least 1.128, at most 1.272 | 1.165 | V | ff_hot sample 25 | met on the schematic |
+| tempco_box | at most 1.2 | 1.2475 | % | tt | missed on the schematic, pending |
+| drift | at most 40 | 75.607 | ppm/C | tt | missed on the schematic (stretch) |
+| iq | at most 30 | 18.079 | uA | tt | met on the schematic |
+| ramp10_settle | at most 10 | 9.16 | us | ss_cold | met on the schematic |
+| ramp10_release | at most 10 | 8.94 | us | ss_cold | met on the schematic |
+| ramp1ms_settle | at most 10 | 0 | us | tt | met on the schematic |
+| ramp1ms_release | at most 10 | 0 | us | tt | met on the schematic |
+| enbl_ramp10 | at most 10 | 3.7715 | % | tt | met on the schematic |
+| enbl_ramp10_mismatch | at most 10 | 4.9379 | % | tt sample 3 | met on the schematic |
+| enbl_ramp1ms | at most 10 | 4.9853 | % | tt | met on the schematic |
+| enbl_ramp1ms_mismatch | at most 10 |  | % |  | not measured, pending |
+| startup | at most 10 |  | us |  | not measured, pending |
+| vddok_fall | at least 1.38, at most 1.62 | 1.4679 | V | ss_cold | met on the schematic |
+| vddok_fall_mismatch | at least 1.38, at most 1.62 | 1.4452 | V | ff_hot sample 25 | met on the schematic |
+| vddok_delay | at most 2 | 1.258 | us | ss_cold | met on the schematic |
+| glitch | at most 30 | 84.752 | mV | tt | missed on the schematic (stretch) |
+| function_tt | at most 0 | 0 |  | tt | met on the schematic |
+| function | at most 0 | 5 |  | ss_cold | missed on the schematic, pending |
+| loop_pm | at least 45 | 58.233 | deg | tt | met on the schematic |
+| loop_gm | at least 10 | 13.235 | dB | tt | met on the schematic |
+| model_tap | at most 5 | 1.5797 | mV | tt | met on the schematic |
+| logic_bench | at most 0 | 0 |  | tt | met |
+| flow_setup | at least 0 | 19.984 | ns | tt | met |
+| flow_hold | at least 0 | 0.1144 | ns | tt | met |
+| flow_drc | at most 0 | 0 |  | tt | met |
+| ota_offset_sigma | at most 0.5 | 0.50622 | mV | tt, sigma of 30 samples | missed on the schematic, pending |
+| enbl_overdrive | at least 3 |  | mV |  | not measured |
+| assist_leakage | at most 5 | 0.046449 | nA | ff_hot | met on the schematic |
+| restart_mismatch | at most 0 | 3 |  | ss_cold sample 12 | missed on the schematic, pending |
+| enblq_delay | at least 3 | 3.384 |  | ff_hot | met on the schematic |
+| release_vdd_up | at most 10 | 9.683 | us | ss_cold vdd=3.6 | met on the schematic |
+| startup_overshoot | at most 5 | 17.939 | % | ss_cold | missed on the schematic, pending |
+| startup_overshoot_mismatch | at most 5 | 24.24 | % | ss_cold sample 30 | missed on the schematic, pending |
+| enbl_once | at least 1, at most 1 | 1 |  | tt | met on the schematic |
+| enbl_once_mismatch | at least 1, at most 1 | 1 |  | tt sample 1 | met on the schematic |
+| rstn_once | at least 1, at most 1 | 1 |  | tt | met on the schematic |
+| rstn_once_mismatch | at least 1, at most 1 | 1 |  | tt sample 1 | met on the schematic |
+| rstn_runt | at most 10 | 0.02 | % | ff_hot | met on the schematic |
+| rstn_runt_mismatch | at most 10 | 0.03 | % | ff_hot sample 25 | met on the schematic |
+| line_2v7 | at most 0.5 | 0.0245 | % | tt | met on the schematic |
+| line_2v7_mismatch | at most 0.5 |  | % |  | not measured, pending |
+| vccok_fall | at least 2.208, at most 2.592 | 2.3814 | V | ss_cold | met on the schematic |
+| vccok_hysteresis | at least 25, at most 75 | 39.118 | mV | ss_cold | met on the schematic |
+| vddok_hysteresis | at least 15, at most 45 | 32.425 | mV | ff_hot | met on the schematic |
 
-The CI run of commit 3d900d7 (its account is under Commands) gave the same verdicts and the same
-figures as the extracted column above but for these: vddok_fall 1.476 V and vddok_fall_mismatch
-1.4028 V (ff_hot sample 25), since vddok_ramp now waits less and steps at 0.25 us once VDD_OK is
-high; enblq_delay 3.292 (ff_hot), at a 50 ns step; rstn_runt 0.02% and rstn_runt_mismatch 0.03%
-(ff_hot), since the measurement no longer counts the foot of the release edge; and startup,
-line_2v7_mismatch and enbl_ramp1ms_mismatch give no value in ss_cold sample 12, where the core never
-starts on the 1 ms ramp (the measurement had printed a settling and a line figure of 0 there). The
-rows stay met, or pending, as above.
+In that run enbl_overdrive gave no value in ss_cold sample 18, where the solver left the physical
+solution during the start-up (doc/failures.rst); the deck now runs at `trtol=1`, and a run of
+enbl_od at ss_cold over its 30 samples afterwards (`signoff sim ... enbl_od --corner ss_cold
+--samples 30`) gave 9.08 to 14.03 mV, all at least 3 mV. The other corners were not rerun.
 
 The model's sigmas against the 30-sample runs and against one 200-sample run of ramp10 and
-vddok_ramp at ss_cold and ff_hot (`make mc`, outside CI, commit 2294534, 2026-12-25 23:14 to
-2026-12-26 00:01, 10,781 CPU seconds; the later changes to bg_ota's pair were undone, and the
-the bg_ota it ran is the current one, and the release's changes since act only while VCC is low):
+vddok_ramp at ss_cold and ff_hot, all three made before the benches gave res_xhigh_po its body
+temperature coefficient and started from the state in use (the CI run of commit b8c58b3, and `make
+mc` outside CI at commit 2294534, 2026-12-25 23:14 to 2026-12-26 00:01, 10,781 CPU seconds); neither
+mismatch run has been repeated with the corrected benches:
 
 | sigma | model | 30 samples (CI, b8c58b3) | 200 samples (make mc, 2294534) |
 |---|---|---|---|
@@ -151,9 +149,9 @@ the bg_ota it ran is the current one, and the release's changes since act only w
 | VDD_OK falling, ss_cold | 7.51 mV | 8.44 mV | 8.35 mV |
 | VDD_OK falling, ff_hot | 7.30 mV | 17.3 mV (sample 25 at 1.4021 V) | 11.7 mV |
 
-The model's figures, its jitter estimate (3.5 ns on the 10 us ramp, 261 ns on the 1 ms ramp at tt)
-and the tap box with the kit's resistor temperature coefficient restored (1.04%) are in the
-datasheet, `doc/datasheet.rst`.
+The model's figures and its jitter estimate (3.5 ns on the 10 us ramp, 260 ns on the 1 ms ramp at
+tt), from runs whose block runs carry the resistor's temperature coefficient, are in the datasheet,
+`doc/datasheet.rst`; its temperature box is 1.03% at tt, against 1.25% on the transistors.
 
 The drawn cells, each with its own configuration in `signoff/` (kind analog, the three corners,
 one row on the block alone), in the same CI run:
@@ -162,7 +160,7 @@ one row on the block alone), in the same CI run:
 |---|---|---|---|---|---|---|
 | bg_pnp | dV_BE of E1 (2 units) against E2 (4 units) at 3:1 emitter currents, error against (kT/q) ln 6 | 1.1 to 1.7% | 1.228, 1.303, 1.500% | 1103 um2 | 25 fF | PASS |
 | bg_res | R2/R1 = (R21 + R22)/R1, 30 samples at each corner | 2.991 to 3.009 | 2.9972 to 3.0042 | 42983 um2 | 360 fF | PASS |
-| bg_ota | input offset sigma, 30 samples at each corner, core loop closed with HOLD low | at most 0.5 mV | no value: 2 of 90 runs give none (pending) | 61691 um2 | 3853 fF | OPEN |
+| bg_ota | input offset sigma, 30 samples at each corner, core loop closed with HOLD low | at most 0.5 mV | 0.494, 0.497, 0.794 mV (pending) | 61691 um2 | 3853 fF | OPEN |
 | bg_start | leakage of the switched-off assist into LV2 and LV3 | at most 5 nA | 0.0015, 0.0016, 0.0376 nA | 2175 um2 | 126 fF | PASS |
 
 The bg_res configuration also holds the layout fault `tests/faults/bg_res_link_on_neighbour.patch`
@@ -170,9 +168,10 @@ The bg_res configuration also holds the layout fault `tests/faults/bg_res_link_o
 
 ![Power-up on a 10 us VCC ramp at the three corners](doc/plots/powerup_corners.png)
 
-The power-up plot is the output of `make plots` (ramp10 at tt, ss_cold and ff_hot, drawn core) at
-commit b8c58b3: ENBL and RST_N each rise once, and the tap overshoots 8 to 13%, which is still open
-(doc/failures.rst). `make` alone writes the tt panel to
+The power-up plot is the output of `make plots` (ramp10 at tt, ss_cold and ff_hot from VDD up and
+VCC at 0 V, drawn core) on the netlists of commit b9ef16f, 2026-12-27: ENBL and RST_N each rise once,
+RST_N 6.8, 8.9 and 5.1 us after VCC crosses 2.7 V, and the tap overshoots 7.5 to 18%, which is still
+open (doc/failures.rst). `make` alone writes the tt panel to
 build/powerup.png. The corner crossings are in `doc/crossings.rst`, the design review's table in
 `doc/design_review.rst`, the datasheet in `doc/datasheet.rst`, and the layouts in `doc/plots/`.
 
@@ -199,64 +198,58 @@ configuration in `signoff/` (the whole monitor, then each drawn cell), and last 
 ### CI's account
 
 CI's simulation is counted in units of one ramp10 run at tt timed in the same CI run, so that
-machines of different speed compare. A run's time is from its command file to its log's last write
-in its run folder; each run is one ngspice thread, and signoff runs one a core, so that is the
-simulator's CPU time. The account of the CI run of commit 3d900d7 (`.ci/run` on a clean clone with an
-empty HOME, 8 cores, this machine, 2026-12-26): the unit was 18.4 s; `make` and `make test` took
-2379 s of wall time and 297 (294.9 user, 2.8 system) CPU minutes in all (bash's `time`; `make` alone 31 s).
+machines of different speed compare. A run's time is from its command file
+to its log's last write in its run folder; each run is one ngspice thread, and signoff runs one a
+core, so that is the simulator's CPU time. The account of the CI run of commit b9ef16f (`.ci/run` on
+a clean clone with an empty HOME, 8 cores, this machine, 2026-12-27; the account step itself did not
+run there, since `signoff run` failed first on enbl_overdrive, and was run afterwards on that run's
+folders with `python3 doc/ci_account.py build/signoff build/powerup`): the unit was 38.7 s;
+`make` and `make test` took 81 minutes of wall time and 616 CPU minutes in all (bash's `time`).
+This machine ran at about half the speed of the run before (unit 18.4 s at commit 3d900d7), so
+the seconds doubled and the units did not.
 
 | configuration | bench | runs | seconds | units | longest run, units |
 |---|---|---|---|---|---|
-| needle_guard | restart | 90 | 8631 | 468.8 | 6.38 (ss_cold_sample_27) |
-| needle_guard | ramp1ms | 93 | 3086 | 167.6 | 2.59 (ss_cold_sample_25) |
-| needle_guard | ramp10 | 93 | 1893 | 102.9 | 1.45 (tt_sample_15) |
-| needle_guard | vddok_ramp | 93 | 1519 | 82.5 | 1.21 (ss_cold) |
-| needle_guard | sequence | 3 | 1167 | 63.4 | 23.89 (ss_cold) |
-| needle_guard | enbl_od | 90 | 397 | 21.6 | 0.35 (ss_cold_sample_14) |
-| needle_guard | vccok | 3 | 138 | 7.5 | 2.90 (tt) |
-| needle_guard | tempco | 1 | 110 | 6.0 | 6.00 (tt) |
-| needle_guard | ota_offset | 30 | 91 | 5.0 | 0.21 (tt_sample_27) |
-| bg_ota | ota_alone | 90 | 79 | 4.3 | 0.10 (ss_cold_sample_20) |
-| needle_guard | enblq | 3 | 72 | 3.9 | 1.39 (ss_cold) |
-| needle_guard | vddok_step | 3 | 72 | 3.9 | 1.39 (ss_cold) |
-| needle_guard | glitch | 3 | 71 | 3.8 | 1.56 (ss_cold) |
-| needle_guard | flow | 1 | 69 | 3.7 | 3.73 (tt) |
-| needle_guard, fault bg_res_trim_length | ramp10 | 3 | 63 | 3.4 | 1.17 (tt) |
-| needle_guard | model | 1 | 52 | 2.8 | 2.82 (tt) |
-| needle_guard, fault vdd_cmp_wrong_tap | vddok_ramp | 3 | 48 | 2.6 | 0.96 (ss_cold) |
-| needle_guard | loop | 3 | 28 | 1.5 | 0.77 (ss_cold) |
-| powerup | ramp10 | 1 | 23 | 1.3 | 1.27 (tt) |
-| bg_res | res_ratio | 90 | 22 | 1.2 | 0.03 (tt_sample_2) |
-| needle_guard | logic | 1 | 21 | 1.1 | 1.15 (tt) |
-| needle_guard | iq | 1 | 20 | 1.1 | 1.10 (tt) |
-| needle_guard, fault release_one_flop_sync | logic | 1 | 19 | 1.0 | 1.04 (tt) |
-| needle_guard | start_leak | 1 | 12 | 0.7 | 0.67 (ff_hot) |
-| bg_start | start_alone | 3 | 1 | 0.0 | 0.01 (ff_hot) |
-| bg_pnp | pnp_dvbe | 3 | 0 | 0.0 | 0.01 (ss_cold) |
+| needle_guard | restart | 90 | 17859 | 461.7 | 6.48 (ss_cold_sample_3) |
+| needle_guard | ramp1ms | 93 | 7327 | 189.4 | 9.98 (ff_hot_sample_24) |
+| needle_guard | ramp10 | 95 | 3961 | 102.4 | 1.28 (ss_cold_sample_13) |
+| needle_guard | vddok_ramp | 93 | 2726 | 70.5 | 1.01 (ss_cold_sample_26) |
+| needle_guard | sequence | 3 | 2158 | 55.8 | 20.04 (ss_cold) |
+| needle_guard | enbl_od | 90 | 784 | 20.3 | 0.29 (ss_cold_sample_8) |
+| needle_guard | vccok | 3 | 318 | 8.2 | 2.95 (ss_cold) |
+| needle_guard | tempco | 1 | 223 | 5.8 | 5.77 (tt) |
+| bg_ota | ota_alone | 90 | 206 | 5.3 | 0.14 (tt_sample_26) |
+| needle_guard | ota_offset | 30 | 173 | 4.5 | 0.21 (tt_sample_29) |
+| needle_guard, fault bg_res_trim_length | ramp10 | 3 | 132 | 3.4 | 1.20 (ss_cold) |
+| needle_guard | enblq | 3 | 131 | 3.4 | 1.16 (ss_cold) |
+| needle_guard | vddok_step | 3 | 127 | 3.3 | 1.17 (ss_cold) |
+| bg_res | res_ratio | 90 | 127 | 3.3 | 0.07 (tt_sample_3) |
+| needle_guard | glitch | 3 | 121 | 3.1 | 1.12 (ss_cold) |
+| powerup | ramp10 | 3 | 111 | 2.9 | 1.00 (tt_vdd_2.7) |
+| needle_guard | flow | 1 | 100 | 2.6 | 2.59 (tt) |
+| needle_guard, fault vdd_cmp_wrong_tap | vddok_ramp | 3 | 84 | 2.2 | 0.77 (ss_cold) |
+| needle_guard | model | 1 | 75 | 1.9 | 1.95 (tt) |
+| needle_guard | loop | 3 | 45 | 1.2 | 0.48 (ss_cold) |
+| needle_guard | iq | 1 | 36 | 0.9 | 0.92 (tt) |
+| needle_guard, fault release_one_flop_sync | logic | 1 | 36 | 0.9 | 0.92 (tt) |
+| needle_guard | logic | 1 | 31 | 0.8 | 0.79 (tt) |
+| needle_guard | start_leak | 1 | 27 | 0.7 | 0.70 (ff_hot) |
+| bg_start | start_alone | 3 | 2 | 0.0 | 0.02 (ss_cold) |
+| bg_pnp | pnp_dvbe | 3 | 1 | 0.0 | 0.01 (ss_cold) |
 
-longest run: 23.89 units (needle_guard sequence ss_cold)
+longest run: 20.04 units (needle_guard sequence ss_cold)
 
-total: 962 units
+total: 954 units
 
-Neither of the budget's two figures is met (signoff/pending, ci_time): the total is 962 units
-against 300, and the longest run, the sequence at ss_cold (440 s), is 23.9 units against 16. The unit
-is one run and moves with the load at the moment it runs: the 93 ramp10 runs of the same CI run
-averaged 20.4 s, by which the total is 868 units and the sequence 21.6; an earlier clean-clone run of
-commit f01d1b6 (the same decks, red for a measurement fault since mended) had a unit of 24.8 s, a
-total of 763 and a longest run of 16.0. restart keeps `.option trtol=1`, without which one ss_cold
-sample fell into the kit resistor's false solution and five changed their wrong states
-(doc/failures.rst), and costs 469 units over its 90 runs, about half of the total; ramp1ms (168
-units) stays at its 0.5 us step, since no cheaper deck held its figures within 1% of their windows,
-its own step not being converged either (ramp1ms_time_step); ramp10 (103 units) is the unit itself.
-The sequence's clock is a sine with no breakpoints and its steps grow where nothing moves, a third of
-its former CPU at every corner (tt 1421 s before in a development run on this machine beside seven
-other runs, 375 s in this CI run); what is left is the monitor's
-own start-up edges, which ngspice times at trtol=1 in any deck with XSPICE devices. vddok_ramp and
-vddok_step wait less, enbl_od ends once ENBL has fallen, enblq steps at 50 ns. Before these changes
-the same benches came to about 950 units in the CI run of commit 692c18b on a slower machine, where
-the sequence at tt passed signoff's 30-minute time-out; counted in ramp10 runs of their own CI run,
-the total went from about 11 to 9.3 ramp10 sets of 93 runs, and the longest run from past signoff's
-30-minute time-out there (24 minutes here) to 7.3 minutes here.
+Neither of the budget's two figures is met (signoff/pending, ci_time): the total is 954 units
+against 300, and the longest run, the sequence at ss_cold, is 20.0 units against 16. restart keeps
+`.option trtol=1`, without which one ss_cold sample fell into the kit resistor's false solution and
+five changed their wrong states (doc/failures.rst), and costs 462 units over its 90 runs, about half
+of the total; ramp1ms (189 units) stays at its 0.5 us step, since no cheaper deck held its figures
+within 1% of their windows, its own step not being converged either (ramp1ms_time_step); ramp10 is
+the unit itself. The sequence's clock is a sine with no breakpoints and its steps grow where nothing
+moves; a pacer keeps them short where the VCC-absent clamp lets go, which costs it about 30% more
+rows than at commit 3d900d7.
 
 `make crossings` runs each block's shortest bench at the corner crossings (outside CI) and writes
 `doc/crossings.rst`; `make layout` writes `build/gds/CELL.gds` for the four drawn cells.
