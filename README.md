@@ -172,7 +172,8 @@ The power-up plot is the output of `make plots` (ramp10 at tt, ss_cold and ff_ho
 VCC at 0 V, drawn core) on the netlists of commit b9ef16f, 2026-12-27: ENBL and RST_N each rise once,
 RST_N 6.8, 8.9 and 5.1 us after VCC crosses 2.7 V, and the tap overshoots 7.5 to 18%, which is still
 open (doc/failures.rst). `make` alone writes the tt panel to
-build/powerup.png. The corner crossings are in `doc/crossings.rst`, the design review's table in
+build/powerup.png. The corner crossings are in `doc/crossings.rst` (commit 014c24f, before the benches
+gave res_xhigh_po its temperature coefficient; not rerun since), the design review's table in
 `doc/design_review.rst`, the datasheet in `doc/datasheet.rst`, and the layouts in `doc/plots/`.
 
 ![bg_pnp](doc/plots/bg_pnp.png) ![bg_start](doc/plots/bg_start.png)
