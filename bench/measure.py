@@ -138,13 +138,11 @@ def read_table(path):
 # A whole-monitor run starts from the state in use before VCC rises: VDD up and VCC at 0 V, where the
 # release's bias reset ties VBP to VCC (the operating point there has every VCC-domain node within 1 mV
 # of 0 V). The deck starts with uic and VDD at its source, and writes VCC, VDD, their sources and VBP to
-# START_STATE_FILE (a tempco run one block a temperature). At the ramp's start, the last sample before
-# VCC's source leaves 0 V, VDD must be at its source, VCC at 0 V and VBP at VCC, and VBP must have settled
+# START_STATE_FILE (a tempco run one block a temperature); every bench measured here does. At the
+# ramp's start, the last sample before VCC's source leaves 0 V, VDD must be at its source, VCC at 0 V and VBP at VCC, and VBP must have settled
 # over the wait before it.
 START_STATE_FILE = "start_state.txt"
 START_STATE_COLUMNS = ("time", "vcc_src", "vcc", "vdd_src", "vdd", "xdut.vbp")
-START_FROM_STATE = {"ramp10", "ramp1ms", "tempco", "iq", "vddok_ramp", "vddok_step", "vccok", "glitch",
-                    "sequence", "restart", "enblq"}
 START_TOLERANCE_V = 0.01
 START_SETTLE_S = 0.5e-6
 START_SETTLE_V = 0.005
@@ -1012,13 +1010,11 @@ def main(argv=None):
         table = read_table(path)
         if arguments.bench not in SWEPT:
             check_stop(table, deck_stop_time(deck))
-        if arguments.bench in START_FROM_STATE:
-            starts = check_start_state(os.path.join(folder, START_STATE_FILE))
-            rows = len(next(iter(table.values())))
-            if arguments.bench in SWEPT and starts != rows:
-                raise InputError(f"{starts} start states for {rows} rows of the sweep")
-            print(f"measure: {arguments.bench}: {starts} run start(s) checked", file=sys.stderr)
         rows = len(next(iter(table.values())))
+        starts = check_start_state(os.path.join(folder, START_STATE_FILE))
+        if arguments.bench in SWEPT and starts != rows:
+            raise InputError(f"{starts} start states for {rows} rows of the sweep")
+        print(f"measure: {arguments.bench}: {starts} run start(s) checked", file=sys.stderr)
         print(f"measure: {arguments.bench} from {path}, {rows} rows", file=sys.stderr)
         if arguments.bench in REPORTED:
             figures, failures, checked = sequence_report(table, REPORTED[arguments.bench])
