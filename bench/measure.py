@@ -139,8 +139,8 @@ def read_table(path):
 # release's bias reset ties VBP to VCC (the operating point there has every VCC-domain node within 1 mV
 # of 0 V). The deck starts with uic and VDD at its source, and writes VCC, VDD, their sources and VBP to
 # START_STATE_FILE (a tempco run one block a temperature); every bench measured here does. At the
-# ramp's start, the last sample before VCC's source leaves 0 V, VDD must be at its source, VCC at 0 V and VBP at VCC, and VBP must have settled
-# over the wait before it.
+# ramp's start, the last sample before VCC's source leaves 0 V, VDD must be at its source, VCC at 0 V
+# and VBP at VCC, and VBP must have settled over the wait before it.
 START_STATE_FILE = "start_state.txt"
 START_STATE_COLUMNS = ("time", "vcc_src", "vcc", "vdd_src", "vdd", "xdut.vbp")
 START_TOLERANCE_V = 0.01
