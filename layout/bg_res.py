@@ -9,8 +9,8 @@ import primitives as p  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-L_UNIT = 70.835         # 25 kOhm strip, as netlist/gen_arrays.py sizes it
-L_TRIM = 11.0           # R3 trim strip
+L_UNIT = 67.49          # 23.82 kOhm strip, as netlist/gen_arrays.py sizes it
+L_TRIM = 17.62          # R3 trim strip
 PITCH = p.RES_PITCH
 
 # Slot order of one row, left to right: 17 units of two adjacent strips, a dummy

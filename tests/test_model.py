@@ -331,8 +331,8 @@ def test_strips_read_from_a_netlist():
     text = (ROOT / "netlist" / "bg_res.spice").read_text()
     strips = spread.read_strips(text, "bg_res")
     values = [spread.strip_resistance(w, l) for _, _, w, l in strips]
-    print("R3 of the netlist: two units and the trim pair, about 26.95 kOhm")
-    assert spread.resistance(strips, values, "lv2", "e2") == pytest.approx(26.95e3, rel=0.002)
+    print("R3 of the netlist: two units and the trim pair, about 26.94 kOhm")
+    assert spread.resistance(strips, values, "lv2", "e2") == pytest.approx(26.94e3, rel=0.002)
     with pytest.raises(ValueError):
         spread.read_strips(text, "nokit_cell")
     with pytest.raises(ValueError):
