@@ -393,14 +393,16 @@ def comparator_trips(env, sens, k_vcc, k_vdd, offset=5e-3, slope=1e3):
     """Falling trips of the brown-out comparator at its input, plain and with an offset at INN.
 
     One pair of copies runs from the corner's VCC (the VDD comparator), the other from VCC at
-    its own trip (the VCC comparator). The input falls at 1 mV/us from 15 mV above V06; a DC
+    its own trip (the VCC comparator). The input falls at 1 mV/us from 40 mV above V06, above
+    either copy's rising trip (about 12 mV of hysteresis and the offset at the input), so every
+    copy starts high; from 15 mV the ff_hot operating point put the offset copies low. A DC
     sweep jumps between the two states of the hysteresis. The supply thresholds follow
     through the simulated divider ratios. bor_cmp holds no res_xhigh_po, so this deck has no
     body tc to put back.
     """
     v06 = sens["v06"]
     vcc_trip = v06 / k_vcc
-    start, stop = v06 + 0.015, v06 - 0.01
+    start, stop = v06 + 0.04, v06 - 0.01
     ramp_end = 2e-6 + (start - stop) / slope
     text = deck_head(env, "needle-guard model: brown-out trips") + f"""
 * bias line and V06 held at the core's running values
@@ -420,13 +422,17 @@ xccc_b inp v06b vbp_low occ_b vcc_low 0 bor_cmp
                "wrdata trips.txt v(inp) v(odd_a) v(odd_b) v(occ_a) v(occ_b)"])
     run(env, "trips", text, ["trips.txt"])
     table = read_table(env["dir"] / "trips.txt", ["time", "v(inp)", "v(odd_a)", "v(odd_b)", "v(occ_a)", "v(occ_b)"])
-    sweep = table["v(inp)"]
+    # read from the ramp's start on
+    first = next((k for k, t in enumerate(table["time"]) if t >= 2e-6), None)
+    if first is None:
+        raise BenchError("trips run ended before the ramp")
+    sweep = table["v(inp)"][first:]
     high = [env["vdd"] / 2] * len(sweep)
     low = [vcc_trip / 2] * len(sweep)
-    vdd_plain = falling_crossing(sweep, table["v(odd_a)"], high)
-    vdd_moved = falling_crossing(sweep, table["v(odd_b)"], high)
-    vcc_plain = falling_crossing(sweep, table["v(occ_a)"], low)
-    vcc_moved = falling_crossing(sweep, table["v(occ_b)"], low)
+    vdd_plain = falling_crossing(sweep, table["v(odd_a)"][first:], high)
+    vdd_moved = falling_crossing(sweep, table["v(odd_b)"][first:], high)
+    vcc_plain = falling_crossing(sweep, table["v(occ_a)"][first:], low)
+    vcc_moved = falling_crossing(sweep, table["v(occ_b)"][first:], low)
     return {"vdd_fall": vdd_plain / k_vdd, "vdd_per_offset": (vdd_moved - vdd_plain) / offset / k_vdd,
             "vdd_input_offset": vdd_plain - v06,
             "vcc_fall": vcc_plain / k_vcc, "vcc_per_offset": (vcc_moved - vcc_plain) / offset / k_vcc,
@@ -434,7 +440,9 @@ xccc_b inp v06b vbp_low occ_b vcc_low 0 bor_cmp
 
 
 def falling_crossing(sweep, output, level):
-    """Input value where output first falls through level."""
+    """Input value where output first falls through level; the output must start above it."""
+    if not output or output[0] < level[0]:
+        raise BenchError("comparator output not high at the start of the sweep")
     for k in range(1, len(sweep)):
         if output[k - 1] >= level[k - 1] and output[k] < level[k]:
             a = output[k - 1] - level[k - 1]

@@ -145,7 +145,7 @@ capacitors high) and ff_hot (fast, 3.6 V, 125 C, resistors and capacitors low). 
 Electrical characteristics
 --------------------------
 
-Figures of the CI run of commit b9ef16f (2026-12-27), the four core leaves simulated from their extracted layouts
+Figures of the CI run of commit 50b91cf (2026-12-27), the four core leaves simulated from their extracted layouts
 (capacitance only) and the rest from the schematic with estimated wire loads. Min and max are
 over the three corners; mismatch rows give the worst of 30 fixed-seed samples at each corner. The
 complete table, every row with its samples' mean and sigma, is ``doc/datasheet_table.rst``
@@ -163,20 +163,20 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      - Mismatch, worst
    * - 1.2 V tap V12 (V)
      - 1.128 to 1.272
-     - 1.1943
-     - 1.2004
-     - 1.2081
-     - 1.1650 (ff_hot sample 25)
+     - 1.1993
+     - 1.2001
+     - 1.1998
+     - 1.1571 (ff_hot sample 25)
    * - Temperature box of V12, -40 to 125 C (%)
      - at most 1.2
      -
-     - 1.248 (pending)
+     - 0.175
      -
      -
    * - Drift (ppm/C, stretch)
      - at most 40
      -
-     - 75.6
+     - 10.6
      -
      -
    * - VCC current at 3.3 V, 27 C (uA)
@@ -187,15 +187,15 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
    * - 10 us ramp: tap within 2%, after VCC crosses 2.7 V (us)
      - at most 10
-     - 9.16
-     - 6.92
-     - 5.55
+     - 9.06
+     - 6.89
+     - 5.44
      -
    * - 10 us ramp: reset release after VCC crosses 2.7 V (us)
      - at most 10
-     - 8.94
+     - 8.84
      - 6.75
-     - 5.08
+     - 5.09
      -
    * - 1 ms ramp: settle and release after 2.7 V (us)
      - at most 10
@@ -205,45 +205,45 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
    * - Tap error at the ENBL rising edge, 10 us ramp (%)
      - at most 10
-     - 2.36
-     - 3.77
-     - 1.01
-     - 4.94 (tt sample 3)
+     - 2.52
+     - 3.62
+     - 0.71
+     - 5.36 (tt sample 20)
    * - Tap error at the ENBL rising edge, 1 ms ramp (%)
      - at most 10
-     - 0.57
-     - 4.99
-     - 0.14
-     - 7.89 (tt sample 16); no value in ss_cold sample 12 (pending)
+     - 0.89
+     - 5.90
+     - 0.33
+     - 7.30 (tt sample 19); no value in ss_cold sample 12 (pending)
    * - Overshoot of V12 over its final value, 10 us ramp (%)
      - at most 5
-     - 17.9 (pending)
-     - 7.5 (pending)
-     - 7.5 (pending)
-     - 24.2 (ss_cold sample 30; pending)
+     - 18.7 (pending)
+     - 8.2 (pending)
+     - 6.8 (pending)
+     - 24.3 (ss_cold sample 30; pending)
    * - VDD_OK falling threshold, 10 mV/us (V)
      - 1.38 to 1.62
-     - 1.4679
-     - 1.4813
-     - 1.4979
-     - 1.4452 (ff_hot sample 25)
+     - 1.4740
+     - 1.4826
+     - 1.4875
+     - 1.4353 (ff_hot sample 25)
    * - VDD_OK delay, 1 V/us step 1.8 to 1.3 V (us)
      - at most 2
-     - 1.26
+     - 1.24
      - 0.87
-     - 0.59
+     - 0.58
      -
    * - VDD_OK hysteresis (mV)
      - 15 to 45
-     - 31.1
-     - 30.6
-     - 32.4
+     - 31.0
+     - 30.5
+     - 32.6
      -
    * - VCC_OK falling threshold (V)
      - 2.208 to 2.592
-     - 2.3814
-     - 2.3962
-     - 2.4138
+     - 2.3914
+     - 2.3957
+     - 2.3972
      -
    * - VCC_OK hysteresis (mV)
      - 25 to 75
@@ -253,31 +253,31 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
    * - Loop phase margin (deg) / gain margin (dB)
      - at least 45 / 10
-     - 60.6 / 14.0
-     - 58.2 / 13.2
-     - 64.4 / 14.6
+     - 61.2 / 14.3
+     - 58.9 / 13.6
+     - 65.2 / 14.9
      -
    * - ENBL_Q delay over V06's loaded time constant
      - at least 3
-     - 3.44
-     - 3.63
-     - 3.38
+     - 3.54
+     - 3.76
+     - 3.50
      -
    * - Tap at VCC = 2.7 V against its final value, 1 ms ramp (%)
      - at most 0.5
      - 0.023
-     - 0.025
+     - 0.023
      - 0.010
-     - 3.27 (ff_hot sample 25); no value in ss_cold sample 12 (pending)
+     - 3.16 (ff_hot sample 25); no value in ss_cold sample 12 (pending)
    * - 0.6 V, 1 V/us VCC glitch: tap move (mV, stretch)
      - at most 30
-     - 81.8
-     - 84.8
-     - 73.7
+     - 86.0
+     - 88.7
+     - 75.8
      -
    * - Whole monitor with por_seq: wrong states in the mode sequence
      - 0
-     - 5 (pending)
+     - 2 (pending)
      - 0
      - 0
      -
@@ -286,17 +286,17 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
      -
      -
-     - 3 (ss_cold sample 12), 1 in 6 more ss_cold samples; 0 at tt and ff_hot (pending)
+     - 3 (ss_cold sample 12), 1 in 6 more ss_cold samples, 0 at tt; no value in ff_hot sample 27, where the solver left the physical solution (pending)
    * - OTA input offset sigma (mV)
      - at most 0.5
      -
-     - 0.506 (30 samples; pending)
+     - 0.508 (30 samples; pending)
      -
      -
    * - Model against the extracted tap, -40 to 125 C (mV)
      - at most 5
      -
-     - 1.58
+     - 1.56
      -
      -
    * - por_seq logic bench failures; routed setup / hold slack (ns); routing DRC
@@ -320,7 +320,7 @@ comparator's bandwidth and divided by the divided supply's slope (``model/noise.
 estimate, not a measurement: ngspice devices are silent in a transient run.
 
 Model figures at the three corners (``signoff sim signoff/needle_guard.toml model --corner C
---samples 0``, development runs of 2026-12-27 with the netlists of commit b578dcd; every block run
+--samples 0``, development runs of 2026-12-27 with the netlists of commit 50b91cf; every block run
 gives res_xhigh_po its body temperature coefficient, ``bench/res_tc.py``):
 
 .. list-table::
@@ -332,13 +332,13 @@ gives res_xhigh_po its body temperature coefficient, ``bench/res_tc.py``):
      - ss_cold
      - ff_hot
    * - Model V12 against the whole extracted core, largest difference over -40 to 125 C (row model_tap at tt, at most 5 mV)
-     - 1.58 mV
-     - 1.02 mV
-     - 1.71 mV
+     - 1.56 mV
+     - 1.04 mV
+     - 1.76 mV
    * - Temperature box of V12 over -40 to 125 C
-     - 1.03%
-     - 1.05%
-     - 1.03%
+     - 0.19%
+     - 0.17%
+     - 0.21%
    * - OTA input offset sigma (pair and mirror)
      - 0.45 mV
      - 0.45 mV
@@ -348,51 +348,52 @@ gives res_xhigh_po its body temperature coefficient, ``bench/res_tc.py``):
      - 0.92 mV
      - 0.75 mV
    * - V12 sigma
-     - 5.63 mV
-     - 5.66 mV
-     - 5.50 mV
+     - 5.53 mV
+     - 5.52 mV
+     - 5.39 mV
    * - V06 sigma
-     - 2.84 mV
-     - 2.86 mV
-     - 2.78 mV
+     - 2.80 mV
+     - 2.79 mV
+     - 2.73 mV
    * - VCC_OK falling threshold sigma
-     - 12.3 mV
-     - 12.5 mV
-     - 12.0 mV
+     - 12.2 mV
+     - 12.2 mV
+     - 11.8 mV
    * - VDD_OK falling threshold sigma
-     - 7.47 mV
-     - 7.57 mV
-     - 7.27 mV
+     - 7.36 mV
+     - 7.40 mV
+     - 7.14 mV
    * - rms noise at the VCC comparator's inputs, over its bandwidth
-     - 290 uV
-     - 257 uV
-     - 299 uV
+     - 287 uV
+     - 255 uV
+     - 296 uV
    * - Reset-threshold jitter estimate, 10 us VCC ramp
      - 3.5 ns
      - 3.8 ns
      - 3.3 ns
    * - Reset-threshold jitter estimate, 1 ms VCC ramp
-     - 260 ns
-     - 286 ns
-     - 238 ns
+     - 256 ns
+     - 282 ns
+     - 235 ns
    * - VDD_OK threshold jitter estimate, 10 mV/us VDD ramp
+     - 65 ns
+     - 57 ns
      - 66 ns
-     - 58 ns
-     - 67 ns
 
 Over 1 Hz to 1 GHz the noise at the comparator inputs is dominated by flicker noise of two small
-2/1 nfets in bg_ota's bias (the tail copy and the bias diode), about 127 uV each at tt.
+2/1 nfets in bg_ota's bias (the tail copy and the bias diode), about 125 uV each at tt.
 
 Model against the mismatch runs
 -------------------------------
 
-The model's sigmas against two mismatch runs, both made before the benches gave res_xhigh_po its
-temperature coefficient and started from the state in use, and not repeated since: the 30 fixed-seed
-samples of the CI run of commit b8c58b3 (2026-12-26), and one
-200-sample run of ramp10 and vddok_ramp at ss_cold and ff_hot made outside CI with ``make mc``
-(commit 2294534, 2026-12-25 23:14 to 2026-12-26 00:01, 46.6 minutes on 4 workers, 10,781 CPU
-seconds; one vddok_ramp sample at each corner gave no value, ss_cold sample 123 and ff_hot sample
-40). The model's figures at ss_cold and ff_hot are from the runs named in the model table above.
+The model's sigmas against two mismatch runs: the 30 fixed-seed samples of the CI run of commit
+50b91cf (2026-12-27), and one 200-sample run of ramp10 and vddok_ramp at ss_cold and ff_hot made
+outside CI with ``make mc`` (commit 2294534, 2026-12-25 23:14 to 2026-12-26 00:01, 46.6 minutes on
+4 workers, 10,781 CPU seconds; one vddok_ramp sample at each corner gave no value, ss_cold sample
+123 and ff_hot sample 40). The 200-sample run was made before the benches gave res_xhigh_po its
+temperature coefficient and started from the state in use, and before the core's resistors were
+re-centred, and has not been repeated. The model's figures are from the runs named in the model
+table above.
 
 .. list-table::
    :header-rows: 1
@@ -403,28 +404,28 @@ seconds; one vddok_ramp sample at each corner gave no value, ss_cold sample 123 
      - 30 samples (CI)
      - 200 samples (make mc)
    * - V12, tt
-     - 5.61 mV
-     - 6.66 mV
+     - 5.53 mV
+     - 6.52 mV
      - not run
    * - V12, ss_cold
-     - 5.62 mV
-     - 6.52 mV
+     - 5.52 mV
+     - 6.37 mV
      - 6.31 mV
    * - V12, ff_hot
-     - 5.52 mV
-     - 14.0 mV (sample 25 at 1.1330 V)
+     - 5.39 mV
+     - 10.7 mV (sample 25 at 1.1571 V)
      - 9.12 mV (range 1.1356 to 1.2113 V)
    * - VDD_OK falling threshold, tt
-     - 7.45 mV
-     - 8.34 mV
+     - 7.36 mV
+     - 8.52 mV
      - not run
    * - VDD_OK falling threshold, ss_cold
-     - 7.51 mV
-     - 8.44 mV
+     - 7.40 mV
+     - 8.50 mV
      - 8.35 mV
    * - VDD_OK falling threshold, ff_hot
-     - 7.30 mV
-     - 17.3 mV (sample 25 at 1.402 V)
+     - 7.14 mV
+     - 13.4 mV (sample 25 at 1.435 V)
      - 11.7 mV (range 1.401 to 1.502 V)
 
 The model sits 10 to 20% under the runs at tt and ss_cold. It leaves out the PNPs' saturation
@@ -453,9 +454,9 @@ cold start. On a VCC ramp, with VDD at 1.8 V (figures of the 10 us ramp at tt, b
 7. por_seq sees RSTN_1V8 through two flops and releases CORE_RST_N HOLD_CYCLES clock edges later
    (256 at 24 MHz, 10.7 us, in the product; 2 at 500 kHz in the sequence bench).
 
-Timing on the 10 us ramp from VDD up and VCC at 0 V (CI run of commit b9ef16f, 2026-12-27): the tap is
-within 2% of its final value 6.9, 9.2 and 5.6 us after VCC crosses 2.7 V at tt, ss_cold and ff_hot,
-and RST_N rises 6.8, 8.9 and 5.1 us after it; at ss, -40 C with VCC ramped to 3.6 V it rises 9.7 us
+Timing on the 10 us ramp from VDD up and VCC at 0 V (CI run of commit 50b91cf, 2026-12-27): the tap is
+within 2% of its final value 6.9, 9.1 and 5.4 us after VCC crosses 2.7 V at tt, ss_cold and ff_hot,
+and RST_N rises 6.8, 8.8 and 5.1 us after it; at ss, -40 C with VCC ramped to 3.6 V it rises 9.7 us
 after the crossing (row release_vdd_up).
 On the 1 ms ramp both happen before VCC reaches 2.7 V. ENBL and RST_N rise exactly once on every
 ramp, at every corner and mismatch sample (rows enbl_once and rstn_once).
@@ -500,40 +501,38 @@ Curves
 Known limits
 ------------
 
-Every row below is missed in the CI run of commit b9ef16f (2026-12-27) and listed in
+Every row below is missed in the CI run of commit 50b91cf (2026-12-27) and listed in
 ``signoff/pending`` with its reason; none is waived. The verdict of that run is not a sign-off.
 
-- Temperature box: every bench gives res_xhigh_po the kit's body temperature coefficient, which
-  ngspice drops (``bench/res_tc.py``); with it the tap's box over -40 to 125 C is 1.25% at tt on
-  the transistors (tempco) and 1.03% in the model, against a limit of 1.2% (row tempco_box); the
-  drift is 75.6 ppm/C against the stretch goal of 40.
-- Start-up overshoot: V12 overshoots its final value by 7.5 to 17.9% on the 10 us ramp at the
-  three corners, and by up to 24.2% under mismatch, against the project's 5% bound (rows
+- Start-up overshoot: V12 overshoots its final value by 6.8 to 18.7% on the 10 us ramp at the
+  three corners, and by up to 24.3% under mismatch, against the project's 5% bound (rows
   startup_overshoot and startup_overshoot_mismatch). At ss_cold the bias current stays above its
   running value for microseconds after the kick while X is held; at tt and ff_hot the end of the
   ENBL comparator's tail boost dips the tap. ENBL rises once on the 10 us ramp, with the tap
-  within 4.9% of final at worst.
-- Cold starts at ss_cold: from VDD up and VCC at 0 V the reset is released 8.9 us after VCC
+  within 5.4% of final at worst.
+- Cold starts at ss_cold: from VDD up and VCC at 0 V the reset is released 8.8 us after VCC
   crosses 2.7 V (9.7 us with VCC ramped to 3.6 V), but a cold start after a 20 us VCC-off gap or
-  the fast switch-off releases 10.3 us after it in the sequence (row function, 5 wrong states at
-  ss_cold with the item below; 0 at tt and ff_hot), and the restart from 0.5 V releases 10.1 to
-  10.5 us after it in 6 of 30 ss_cold mismatch samples (row restart_mismatch); tt and ff_hot
-  release in time in every sample.
-- VCC_OK, VDD_OK and RST_N fall 1.4 us after VCC passes 2.4 V on the sequence's 50 mV/us dip at
-  ss_cold, against the sequence's 1 us (row function).
+  the fast switch-off releases 10.3 us after it in the sequence (row function, 2 wrong states at
+  ss_cold, 0 at tt and ff_hot), and the restart from 0.5 V releases 10.1 to 10.6 us after it in 6
+  of 30 ss_cold mismatch samples (row restart_mismatch); tt releases in time in every sample.
+- Restart bench at ff_hot: in sample 27 the solver leaves the physical solution 3 us after the
+  power-up ramp, so row restart_mismatch has no figure in that run; the other 29 ff_hot samples
+  have no wrong state.
 - One ss_cold mismatch sample (12 of 30): the bias generator's mismatch starves the amplifier's
   second stage, LOOP_OK never rises and ENBL stays low on the 1 ms ramp (rows enbl_ramp1ms_mismatch,
   startup and line_2v7_mismatch give no value) and after the restarts.
-- Line regulation in one ff_hot mismatch sample (25 of 30): the tap falls 3.3% as VCC rises from
-  2.7 to 3.6 V on the 1 ms ramp, so it settles 147 us late (rows startup and line_2v7_mismatch).
-- OTA input offset sigma: 0.506 mV over 30 samples at tt, against at most 0.5 mV (the model
-  predicts 0.45 mV); bg_ota's own configuration gives 0.497, 0.494 and 0.794 mV at tt, ss_cold
-  and ff_hot.
-- The VCC glitch (stretch row, not binding): a 0.6 V, 1 V/us glitch moves the tap by up to 85 mV,
+- Line regulation in one ff_hot mismatch sample (25 of 30): the tap falls 3.2% as VCC rises from
+  2.7 to 3.6 V on the 1 ms ramp, so it settles 141 us late (rows startup and line_2v7_mismatch).
+- OTA input offset sigma: 0.508 mV over 30 samples at tt, against at most 0.5 mV (the model
+  predicts 0.45 mV); in bg_ota's own configuration the run logs give 0.497, 0.494 and 0.790 mV at
+  tt, ss_cold and ff_hot, but signoff voids three ss_cold runs in which the kit resistor's
+  expression overflowed during the operating point's first iterations, so that row has no figure.
+- The VCC glitch (stretch row, not binding): a 0.6 V, 1 V/us glitch moves the tap by up to 89 mV,
   against a goal of 30 mV.
 - Project items also open: the corner crossings (doc/crossings.rst, commit 014c24f, before the
   benches' corrections) show overshoot of up to 30.3% at ss, -40 C, 3.6 V and assist leakage of 51
   to 192 nA read early in the bench's window; ENBL_Q's delay is 2.65 constants of V06 at ff,
-  125 C, 2.7 V (2.94 before, against 3); the 10 us ramp's 50 ns time step moves the ENBL error by
-  5.6% when halved; CI's account is 954 units against 300 (signoff/pending, ci_time).
+  125 C, 2.7 V (2.94 before, against 3; a run before the core's resistors were re-centred); the
+  10 us ramp's 50 ns time step moves the ENBL error by 5.6% when halved; CI's account is 1008 units
+  against 300 (signoff/pending, ci_time).
 - All offsets and accuracies are before trim; the trim of R3 is later work.

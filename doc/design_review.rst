@@ -25,8 +25,8 @@ covers it. Rows named here are those of ``signoff/needle_guard.toml`` and its lo
      - One resistor ratio cannot both centre the tap at 1.200 V and flatten it: centred at 1.200 V
        the box is about 1.5%.
      - Serious
-     - R3 puts OUT12 at the zero-TC point of the PNP; the string's top segment Rtop takes V12 to
-       1.200 V (bg_res, tap_string).
+     - R2/R3 puts OUT12 at the zero-TC point of the PNP, with the resistors' body coefficient; the
+       string's top segment Rtop takes V12 to 1.200 V (bg_res, tap_string).
      - tempco_box, tap; the tempco bench also prints the box of OUT12
    * - DR3
      - Before the loop closes, the second stage's PMOS load drives OUT12 about 12% high and the R22
@@ -193,6 +193,11 @@ named in the README.
      - Serious
      - VBP tied to VCC while VCC is absent; ENBL_Q's delay trips one PMOS threshold under VCC.
      - ramp10_release, release_vdd_up, enblq_delay
+   * - FC8
+     - With the resistor's body coefficient the tap's box at tt was 1.25%.
+     - Moderate
+     - R2/R3 from 11.13 to 10.61 by shorter R1 and R2 units; R3 and the branch currents kept.
+     - tempco_box, drift, model_tap
    * - DR13
      - An upper bound on the ENBL drop is crossed by an allowed 5% overshoot.
      - Serious

@@ -573,6 +573,24 @@ VCC_OK late on the sequence's VCC dip at ss_cold
    temperature coefficient. Cause: with the coefficient every bias unit is about 15% smaller at
    -40 C with resistors high, and bor_cmp's delay grows with it. Open (function).
 
+Temperature box over its limit with the resistor's coefficient
+   Symptom: the tap's box over -40 to 125 C read 1.2475% at tt against 1.2%, drift 75.6 ppm/C
+   (CI run of commit b9ef16f, the first with res_xhigh_po's body coefficient); V12 rose steadily
+   by about 15 mV from -40 to 125 C. Cause: R2/R3 = 11.13 had been centred on runs without the
+   coefficient (box 0.32%). With it every resistor falls as the temperature rises, so the PTAT
+   current VT ln 6 / R3 grows faster than the absolute temperature and V_BE1 falls less. Fix:
+   R2/R3 = 10.61 by shorter unit strips (67.49 um, 23.82 kOhm), with R3 kept at 26.94 kOhm by
+   longer trim strips (17.62 um), so every branch current stays as it was; OUT12 settles at
+   1.203 V and Rtop is 1.90 kOhm. A sweep of the trim alone on the schematic core (tempco at tt,
+   2026-12-27) gave the box's minimum near R2/R3 = 10.5, where OUT12 falls under 1.200 V, so
+   10.61 keeps V12 at 1.200 V with some Rtop. Box 0.175% and drift 10.6 ppm/C on the drawn core
+   (``signoff sim signoff/needle_guard.toml tempco --corner tt``, 2026-12-27). Tried and not kept:
+   R3 raised to 28.28 kOhm (trim strips 18.5 um) with the units as they were. Box 0.181%, but the
+   start-up overshoot rose to 10.10%, 20.54% and 9.00% at tt, ss_cold and ff_hot, against 7.52,
+   17.94 and 7.49% (ramp10, same day): OUT12's start-up peak stays at 1.307 V at tt whatever R3
+   is, while its settled level falls. With R1 and R2 scaled down instead, the drop across R2
+   shrinks during the start-up too, and the overshoot read 8.15%, 18.74% and 6.81%.
+
 Benches
 -------
 
@@ -677,7 +695,8 @@ Benches without the resistor's temperature coefficient and with VDD at 0 V
    measurement gives no figure unless, at the ramp's start, VDD is at its source, VCC at 0 V and
    VBP at VCC and settled. At ss_cold the release then reads 8.940 us against 8.923 us from the
    operating point. With the coefficient the temperature box reads 1.247% at tt (tempco, same
-   command at tt), over its 1.2% limit (open, tempco_box).
+   command at tt), over its 1.2% limit ("Temperature box over its limit with the resistor's
+   coefficient").
 
 Sequence's core stuck after a large step across the clamp's edge
    Symptom: after the 1 ms restart from 1.5 V at ss_cold V12 settled at 1.34 V with LOOP_OK and
@@ -697,6 +716,17 @@ ENBL overdrive bench in a false solution
    physical solution during the start-up (a current into the supply, which no device in the bench
    gives). Fix: ``option trtol=1`` in the deck, as restart has; sample 18 then gives 14.03 mV, and
    samples 1 to 3 move by at most 0.04 mV (development copies, ``--samples 18``, 2026-12-27).
+
+Restart bench in a false solution at ff_hot sample 27
+   Symptom: restart gave no figure at ff_hot sample 27 (CI run of commit 50b91cf): the measurement
+   refused the run, V12 at -88 V at 14.0 us, with VCC at 4.2 V against its 3.6 V source. Cause: one
+   35 ns step at 13.95 us, while ENBL_Q's delay capacitor charged, landed on a solution with the tap
+   string's middle at -1760 V, where res_xhigh_po's voltage coefficient makes the strips' resistance
+   negative; the amplifier's nulling node followed to +2.9 kV. The same deck in a copy of the
+   sample's folder with signoff's ngspice settings gives the same run, also with a 0.4 us largest
+   step; with ``method=gear`` it gives 0 wrong states, as it does without signoff's settings
+   (development reruns, 2026-12-27). Fix: open; Gear in the restart deck would move the release
+   times of every sample and was not tried over the 90 runs.
 
 Layout
 ------
@@ -765,7 +795,8 @@ Kit resistor model overflow voids two runs
    ss_cold sample 19, both of which still printed an offset; signoff voids any run with an ngspice
    error (``signoff run signoff/bg_ota.toml -j 2``). The schematic shows the same in bg_res at
    ss_cold sample 79. Cause: the res_xhigh_po body's voltage term overflows during the operating
-   point's first iterations. Fix: open.
+   point's first iterations. Fix: open. In the CI run of commit 50b91cf it voided ss_cold samples
+   17, 25 and 27, each of which printed its offset.
 
 Reset logic
 -----------
@@ -872,3 +903,12 @@ Brown-out trips from a DC sweep
    hysteresis near the trip, and the kit's poly model makes each point of the divider sweep slow.
    Fix: the comparator input falls at 1 mV/us in a transient, with the dividers' ratios taken from
    an operating point; the sensitivities are then 4.00 and 2.50 (1 / ratio) and the run takes 1 s.
+
+Brown-out trips read in the wrong state at ff_hot
+   Symptom: the model bench stopped at ff_hot with "comparator output never fell in the sweep"
+   (``signoff sim signoff/needle_guard.toml model --corner ff_hot``, netlists of commit 50b91cf).
+   Cause: the input started 15 mV above V06, inside the hysteresis of the copies with 5 mV at INN,
+   and the operating point put them low; the VDD copy's fall at the start of the run would have
+   been read as its trip. Fix: the input starts 40 mV above V06, the trips are read from the ramp's
+   start, and an output that is not high there stops the bench; tt and ss_cold give the same trips
+   as before.

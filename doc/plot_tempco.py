@@ -6,8 +6,8 @@ Reads the tempco run made by
 whose bench writes spec/tempco/tt/tempco.txt (one settled start-up a temperature, -40 to
 125 C). The measured box spans the least and greatest V12 over the sweep; the row's box is
 tempco_box's limit (a share of V12 at 27 C, from the limits file) drawn with the same centre.
-The box figure printed on the plot is bench/measure.py's own. ngspice drops the
-temperature coefficient of res_xhigh_po, and the legend says so.
+The box figure printed on the plot is bench/measure.py's own. The bench gives res_xhigh_po
+the body temperature coefficient that ngspice drops (bench/res_tc.py), and the legend says so.
 
 --model FILE overlays the model's curve: a text file with two columns, temperature (C) and
 V12 (V), one line a temperature; lines starting with '#' and one header line of words are
@@ -94,7 +94,7 @@ def main():
                                  label=f"measured box: {figures['box_pct']:.3f}%, "
                                        f"{figures['drift_ppm']:.1f} ppm/C"))
     axis.plot(temperature, v12, "o-", color="black", markersize=4,
-              label="V12, ngspice at tt (res_xhigh_po without its tempco)")
+              label="V12, ngspice at tt (res_xhigh_po with its body tempco)")
     if args.model:
         model_t, model_v = read_model(args.model)
         axis.plot(model_t, model_v, color="tab:red", label=f"model ({Path(args.model).name})")

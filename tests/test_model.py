@@ -164,6 +164,9 @@ def test_falling_crossing_takes_the_first_fall():
     assert module.falling_crossing(sweep, [3.3, 2.0, 0.0, 3.3, 0.0], [1.65] * 5) == pytest.approx(0.605 - 0.005 * 0.35 / 2.0)
     with pytest.raises(module.BenchError):
         module.falling_crossing(sweep, [0.0] * 5, [1.65] * 5)
+    print("an output that starts low is refused, even if it rises and falls later")
+    with pytest.raises(module.BenchError):
+        module.falling_crossing(sweep, [0.0, 3.3, 0.0, 0.0, 0.0], [1.65] * 5)
 
 
 # res_xhigh_po's body temperature coefficient in the model's decks
