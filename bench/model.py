@@ -403,7 +403,8 @@ def comparator_trips(env, sens, k_vcc, k_vdd, offset=5e-3, slope=1e3):
     v06 = sens["v06"]
     vcc_trip = v06 / k_vcc
     start, stop = v06 + 0.04, v06 - 0.01
-    ramp_end = 2e-6 + (start - stop) / slope
+    ramp_start = 2e-6
+    ramp_end = ramp_start + (start - stop) / slope
     text = deck_head(env, "needle-guard model: brown-out trips") + f"""
 * bias line and V06 held at the core's running values
 vcc vcc 0 {env['vdd']}
@@ -412,7 +413,7 @@ vcc_low vcc_low 0 {vcc_trip:.6f}
 vbias_low vcc_low vbp_low {sens['vsg']:.6f}
 vref v06 0 {v06:.6f}
 voffset v06b v06 {offset}
-vin inp 0 pwl(0 {start:.6f} 2u {start:.6f} {ramp_end:.4e} {stop:.6f})
+vin inp 0 pwl(0 {start:.6f} {ramp_start:.4e} {start:.6f} {ramp_end:.4e} {stop:.6f})
 xcdd_a inp v06 vbp odd_a vcc 0 bor_cmp
 xcdd_b inp v06b vbp odd_b vcc 0 bor_cmp
 xccc_a inp v06 vbp_low occ_a vcc_low 0 bor_cmp
@@ -423,16 +424,17 @@ xccc_b inp v06b vbp_low occ_b vcc_low 0 bor_cmp
     run(env, "trips", text, ["trips.txt"])
     table = read_table(env["dir"] / "trips.txt", ["time", "v(inp)", "v(odd_a)", "v(odd_b)", "v(occ_a)", "v(occ_b)"])
     # read from the ramp's start on
-    first = next((k for k, t in enumerate(table["time"]) if t >= 2e-6), None)
+    first = next((k for k, t in enumerate(table["time"]) if t >= ramp_start), None)
     if first is None:
         raise BenchError("trips run ended before the ramp")
-    sweep = table["v(inp)"][first:]
+    ramp = {name: values[first:] for name, values in table.items()}
+    sweep = ramp["v(inp)"]
     high = [env["vdd"] / 2] * len(sweep)
     low = [vcc_trip / 2] * len(sweep)
-    vdd_plain = falling_crossing(sweep, table["v(odd_a)"][first:], high)
-    vdd_moved = falling_crossing(sweep, table["v(odd_b)"][first:], high)
-    vcc_plain = falling_crossing(sweep, table["v(occ_a)"][first:], low)
-    vcc_moved = falling_crossing(sweep, table["v(occ_b)"][first:], low)
+    vdd_plain = falling_crossing(sweep, ramp["v(odd_a)"], high)
+    vdd_moved = falling_crossing(sweep, ramp["v(odd_b)"], high)
+    vcc_plain = falling_crossing(sweep, ramp["v(occ_a)"], low)
+    vcc_moved = falling_crossing(sweep, ramp["v(occ_b)"], low)
     return {"vdd_fall": vdd_plain / k_vdd, "vdd_per_offset": (vdd_moved - vdd_plain) / offset / k_vdd,
             "vdd_input_offset": vdd_plain - v06,
             "vcc_fall": vcc_plain / k_vcc, "vcc_per_offset": (vcc_moved - vcc_plain) / offset / k_vcc,
