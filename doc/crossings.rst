@@ -5,7 +5,7 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 ranges: slow and cold at the highest VCC, slow and hot at the lowest, fast and hot at the lowest,
 fast and cold at the highest, and the passives against the transistors (slow with low resistors and
 capacitors, fast with high ones). The definitions are in ``crossings/crossings.toml`` and the run is
-``make crossings`` (make crossings at commit 014c24f, 2026-12-26, on 8 cores in 94 s). This file is written by ``doc/crossings_table.py`` from that run's
+``make crossings`` (make crossings on the tree of the commit that sets enbl_cmp's boost to W/L 0.42/12, 2026-12-27, on 7 cores in 96 s). This file is written by ``doc/crossings_table.py`` from that run's
 ``spec/table.md`` and ``spec/values.csv``; the verdict of each row is signoff's, judged on the
 worst case of the row, which the last column names.
 
@@ -19,453 +19,403 @@ worst case of the row, which the last column names.
      - Figure
      - Limit
      - Row verdict (worst case)
+   * - loop_pm
+     - every case
+     - no figure
+     - at least 45
+     - not measured
+   * - loop_gm
+     - every case
+     - no figure
+     - at least 10
+     - not measured
    * - tap
      - ss_cold_3v6
-     - 1.197076 V
+     - 1.198034 V
      - at least 1.128, at most 1.272
-     - met on the schematic, at ff_rc_high
+     - met on the schematic, at ff_cold_3v6
    * - tap
      - ss_hot_2v7
-     - 1.197792 V
+     - 1.200548 V
      - at least 1.128, at most 1.272
-     - met on the schematic, at ff_rc_high
+     - met on the schematic, at ff_cold_3v6
    * - tap
      - ff_hot_2v7
-     - 1.198064 V
+     - 1.199988 V
      - at least 1.128, at most 1.272
-     - met on the schematic, at ff_rc_high
+     - met on the schematic, at ff_cold_3v6
    * - tap
-     - ff_cold_3v6
-     - 1.196109 V
+     - ff_cold_3v6 (worst)
+     - 1.197492 V
      - at least 1.128, at most 1.272
-     - met on the schematic, at ff_rc_high
+     - met on the schematic, at ff_cold_3v6
    * - tap
      - ss_rc_low
-     - 1.197999 V
+     - 1.199653 V
      - at least 1.128, at most 1.272
-     - met on the schematic, at ff_rc_high
+     - met on the schematic, at ff_cold_3v6
    * - tap
-     - ff_rc_high (worst)
-     - 1.195758 V
+     - ff_rc_high
+     - 1.19835 V
      - at least 1.128, at most 1.272
-     - met on the schematic, at ff_rc_high
+     - met on the schematic, at ff_cold_3v6
    * - ramp10_settle
      - ss_cold_3v6
-     - 7.384 us
+     - 8.189 us
      - at most 10
      - met on the schematic, at ss_hot_2v7
    * - ramp10_settle
      - ss_hot_2v7 (worst)
-     - 9.847 us
+     - 9.581 us
      - at most 10
      - met on the schematic, at ss_hot_2v7
    * - ramp10_settle
      - ff_hot_2v7
-     - 6.398 us
+     - 6.111 us
      - at most 10
      - met on the schematic, at ss_hot_2v7
    * - ramp10_settle
      - ff_cold_3v6
-     - 4.352 us
+     - 8.651 us
      - at most 10
      - met on the schematic, at ss_hot_2v7
    * - ramp10_settle
      - ss_rc_low
-     - 6.678 us
+     - 7.01 us
      - at most 10
      - met on the schematic, at ss_hot_2v7
    * - ramp10_settle
      - ff_rc_high
-     - 7.448 us
+     - 6.373 us
      - at most 10
      - met on the schematic, at ss_hot_2v7
    * - ramp10_release
      - ss_cold_3v6 (worst)
-     - 9.343 us
+     - 9.697 us
      - at most 10
      - met on the schematic, at ss_cold_3v6
    * - ramp10_release
      - ss_hot_2v7
-     - 8.484 us
+     - 9.519 us
      - at most 10
      - met on the schematic, at ss_cold_3v6
    * - ramp10_release
      - ff_hot_2v7
-     - 5.239 us
+     - 6.031 us
      - at most 10
      - met on the schematic, at ss_cold_3v6
    * - ramp10_release
      - ff_cold_3v6
-     - 5.553 us
+     - 5.715 us
      - at most 10
      - met on the schematic, at ss_cold_3v6
    * - ramp10_release
      - ss_rc_low
-     - 7.016 us
+     - 6.831 us
      - at most 10
      - met on the schematic, at ss_cold_3v6
    * - ramp10_release
      - ff_rc_high
-     - 7.161 us
+     - 6.205 us
      - at most 10
      - met on the schematic, at ss_cold_3v6
    * - enbl_ramp10
      - ss_cold_3v6
-     - 2.2244 %
+     - 2.1 %
      - at most 10
-     - met on the schematic, at ff_hot_2v7
+     - met on the schematic, at ff_cold_3v6
    * - enbl_ramp10
      - ss_hot_2v7
-     - 7.4787 %
+     - 1.5812 %
      - at most 10
-     - met on the schematic, at ff_hot_2v7
+     - met on the schematic, at ff_cold_3v6
    * - enbl_ramp10
-     - ff_hot_2v7 (worst)
-     - 8.2168 %
+     - ff_hot_2v7
+     - 0.9901 %
      - at most 10
-     - met on the schematic, at ff_hot_2v7
+     - met on the schematic, at ff_cold_3v6
    * - enbl_ramp10
-     - ff_cold_3v6
-     - 4.2506 %
+     - ff_cold_3v6 (worst)
+     - 4.6473 %
      - at most 10
-     - met on the schematic, at ff_hot_2v7
+     - met on the schematic, at ff_cold_3v6
    * - enbl_ramp10
      - ss_rc_low
-     - 2.1725 %
+     - 0.5306 %
      - at most 10
-     - met on the schematic, at ff_hot_2v7
+     - met on the schematic, at ff_cold_3v6
    * - enbl_ramp10
      - ff_rc_high
-     - 1.6917 %
+     - 3.9255 %
      - at most 10
-     - met on the schematic, at ff_hot_2v7
+     - met on the schematic, at ff_cold_3v6
    * - startup_overshoot
      - ss_cold_3v6 (worst)
-     - 30.26 %
+     - 37.451 %
      - at most 5
      - missed on the schematic, at ss_cold_3v6
    * - startup_overshoot
      - ss_hot_2v7
-     - 5.087 %
+     - 2.092 %
      - at most 5
      - missed on the schematic, at ss_cold_3v6
    * - startup_overshoot
      - ff_hot_2v7
-     - 5.075 %
+     - 2.433 %
      - at most 5
      - missed on the schematic, at ss_cold_3v6
    * - startup_overshoot
      - ff_cold_3v6
-     - 21.6 %
+     - 28.327 %
      - at most 5
      - missed on the schematic, at ss_cold_3v6
    * - startup_overshoot
      - ss_rc_low
-     - 4.748 %
+     - 12.12 %
      - at most 5
      - missed on the schematic, at ss_cold_3v6
    * - startup_overshoot
      - ff_rc_high
-     - 9.548 %
+     - 3.838 %
      - at most 5
      - missed on the schematic, at ss_cold_3v6
    * - enbl_once
-     - ss_cold_3v6 (worst)
-     - 1.0
-     - at least 1, at most 1
-     - met on the schematic, at ss_cold_3v6
-   * - enbl_once
-     - ss_hot_2v7
-     - 1.0
-     - at least 1, at most 1
-     - met on the schematic, at ss_cold_3v6
-   * - enbl_once
-     - ff_hot_2v7
-     - 1.0
-     - at least 1, at most 1
-     - met on the schematic, at ss_cold_3v6
-   * - enbl_once
-     - ff_cold_3v6
-     - 1.0
-     - at least 1, at most 1
-     - met on the schematic, at ss_cold_3v6
-   * - enbl_once
-     - ss_rc_low
-     - 1.0
-     - at least 1, at most 1
-     - met on the schematic, at ss_cold_3v6
-   * - enbl_once
-     - ff_rc_high
-     - 1.0
-     - at least 1, at most 1
-     - met on the schematic, at ss_cold_3v6
-   * - rstn_once
      - ss_cold_3v6 (worst)
      - 1.0
      - at least 1, at most 1
      - met on the schematic, at ss_cold_3v6
-   * - rstn_once
+   * - enbl_once
      - ss_hot_2v7
      - 1.0
      - at least 1, at most 1
      - met on the schematic, at ss_cold_3v6
-   * - rstn_once
+   * - enbl_once
      - ff_hot_2v7
      - 1.0
      - at least 1, at most 1
      - met on the schematic, at ss_cold_3v6
-   * - rstn_once
+   * - enbl_once
      - ff_cold_3v6
      - 1.0
      - at least 1, at most 1
      - met on the schematic, at ss_cold_3v6
-   * - rstn_once
+   * - enbl_once
      - ss_rc_low
      - 1.0
      - at least 1, at most 1
      - met on the schematic, at ss_cold_3v6
-   * - rstn_once
+   * - enbl_once
      - ff_rc_high
      - 1.0
      - at least 1, at most 1
      - met on the schematic, at ss_cold_3v6
-   * - loop_pm
+   * - rstn_once
      - ss_cold_3v6 (worst)
-     - 56.2918 deg
-     - at least 45
+     - 1.0
+     - at least 1, at most 1
      - met on the schematic, at ss_cold_3v6
-   * - loop_pm
+   * - rstn_once
      - ss_hot_2v7
-     - 58.9757 deg
-     - at least 45
+     - 1.0
+     - at least 1, at most 1
      - met on the schematic, at ss_cold_3v6
-   * - loop_pm
+   * - rstn_once
      - ff_hot_2v7
-     - 61.352 deg
-     - at least 45
+     - 1.0
+     - at least 1, at most 1
      - met on the schematic, at ss_cold_3v6
-   * - loop_pm
+   * - rstn_once
      - ff_cold_3v6
-     - 61.9405 deg
-     - at least 45
+     - 1.0
+     - at least 1, at most 1
      - met on the schematic, at ss_cold_3v6
-   * - loop_pm
+   * - rstn_once
      - ss_rc_low
-     - 61.6289 deg
-     - at least 45
+     - 1.0
+     - at least 1, at most 1
      - met on the schematic, at ss_cold_3v6
-   * - loop_pm
+   * - rstn_once
      - ff_rc_high
-     - 60.2971 deg
-     - at least 45
+     - 1.0
+     - at least 1, at most 1
      - met on the schematic, at ss_cold_3v6
-   * - loop_gm
+   * - vddok_delay
      - ss_cold_3v6 (worst)
-     - 12.37265 dB
-     - at least 10
+     - 1.25 us
+     - at most 2
      - met on the schematic, at ss_cold_3v6
-   * - loop_gm
+   * - vddok_delay
      - ss_hot_2v7
-     - 13.04085 dB
-     - at least 10
-     - met on the schematic, at ss_cold_3v6
-   * - loop_gm
-     - ff_hot_2v7
-     - 14.04653 dB
-     - at least 10
-     - met on the schematic, at ss_cold_3v6
-   * - loop_gm
-     - ff_cold_3v6
-     - 14.0393 dB
-     - at least 10
-     - met on the schematic, at ss_cold_3v6
-   * - loop_gm
-     - ss_rc_low
-     - 14.51408 dB
-     - at least 10
-     - met on the schematic, at ss_cold_3v6
-   * - loop_gm
-     - ff_rc_high
-     - 13.05069 dB
-     - at least 10
-     - met on the schematic, at ss_cold_3v6
-   * - vddok_delay
-     - ss_cold_3v6
-     - 1.064 us
+     - 0.865 us
      - at most 2
-     - met on the schematic, at ss_hot_2v7
-   * - vddok_delay
-     - ss_hot_2v7 (worst)
-     - 1.068 us
-     - at most 2
-     - met on the schematic, at ss_hot_2v7
+     - met on the schematic, at ss_cold_3v6
    * - vddok_delay
      - ff_hot_2v7
-     - 0.773 us
+     - 0.578 us
      - at most 2
-     - met on the schematic, at ss_hot_2v7
+     - met on the schematic, at ss_cold_3v6
    * - vddok_delay
      - ff_cold_3v6
-     - 0.755 us
+     - 0.855 us
      - at most 2
-     - met on the schematic, at ss_hot_2v7
+     - met on the schematic, at ss_cold_3v6
    * - vddok_delay
      - ss_rc_low
-     - 0.757 us
+     - 0.857 us
      - at most 2
-     - met on the schematic, at ss_hot_2v7
+     - met on the schematic, at ss_cold_3v6
    * - vddok_delay
      - ff_rc_high
-     - 1.065 us
+     - 0.864 us
      - at most 2
-     - met on the schematic, at ss_hot_2v7
+     - met on the schematic, at ss_cold_3v6
    * - vccok_fall
      - ss_cold_3v6
-     - 2.38925 V
+     - 2.39142 V
      - at least 2.208, at most 2.592
      - met on the schematic, at ff_cold_3v6
    * - vccok_fall
      - ss_hot_2v7
-     - 2.3916 V
+     - 2.39777 V
      - at least 2.208, at most 2.592
      - met on the schematic, at ff_cold_3v6
    * - vccok_fall
      - ff_hot_2v7
-     - 2.39295 V
+     - 2.39696 V
      - at least 2.208, at most 2.592
      - met on the schematic, at ff_cold_3v6
    * - vccok_fall
      - ff_cold_3v6 (worst)
-     - 2.38763 V
+     - 2.38919 V
      - at least 2.208, at most 2.592
      - met on the schematic, at ff_cold_3v6
    * - vccok_fall
      - ss_rc_low
-     - 2.38987 V
+     - 2.39276 V
      - at least 2.208, at most 2.592
      - met on the schematic, at ff_cold_3v6
    * - vccok_fall
      - ff_rc_high
-     - 2.38904 V
+     - 2.39477 V
      - at least 2.208, at most 2.592
      - met on the schematic, at ff_cold_3v6
    * - vccok_hysteresis
      - ss_cold_3v6
-     - 38.023 mV
+     - 39.109 mV
      - at least 25, at most 75
      - met on the schematic, at ff_cold_3v6
    * - vccok_hysteresis
      - ss_hot_2v7
-     - 48.364 mV
+     - 48.029 mV
      - at least 25, at most 75
      - met on the schematic, at ff_cold_3v6
    * - vccok_hysteresis
      - ff_hot_2v7
-     - 47.13 mV
+     - 47.458 mV
      - at least 25, at most 75
      - met on the schematic, at ff_cold_3v6
    * - vccok_hysteresis
      - ff_cold_3v6 (worst)
-     - 35.743 mV
+     - 37.522 mV
      - at least 25, at most 75
      - met on the schematic, at ff_cold_3v6
    * - vccok_hysteresis
      - ss_rc_low
-     - 37.052 mV
+     - 37.816 mV
      - at least 25, at most 75
      - met on the schematic, at ff_cold_3v6
    * - vccok_hysteresis
      - ff_rc_high
-     - 47.63 mV
+     - 47.214 mV
      - at least 25, at most 75
      - met on the schematic, at ff_cold_3v6
    * - vddok_hysteresis
      - ss_cold_3v6
-     - 29.401 mV
+     - 30.803 mV
      - at least 15, at most 45
      - met on the schematic, at ss_hot_2v7
    * - vddok_hysteresis
      - ss_hot_2v7 (worst)
-     - 35.66 mV
+     - 34.195 mV
      - at least 15, at most 45
      - met on the schematic, at ss_hot_2v7
    * - vddok_hysteresis
      - ff_hot_2v7
-     - 33.007 mV
+     - 32.492 mV
      - at least 15, at most 45
      - met on the schematic, at ss_hot_2v7
    * - vddok_hysteresis
      - ff_cold_3v6
-     - 26.779 mV
+     - 27.666 mV
      - at least 15, at most 45
      - met on the schematic, at ss_hot_2v7
    * - vddok_hysteresis
      - ss_rc_low
-     - 27.304 mV
+     - 28.208 mV
      - at least 15, at most 45
      - met on the schematic, at ss_hot_2v7
    * - vddok_hysteresis
      - ff_rc_high
-     - 35.101 mV
+     - 33.69 mV
      - at least 15, at most 45
      - met on the schematic, at ss_hot_2v7
    * - enbl_overdrive
      - ss_cold_3v6
-     - 10.6676 mV
+     - 8.06115 mV
      - at least 3
      - met on the schematic, at ff_cold_3v6
    * - enbl_overdrive
      - ss_hot_2v7
-     - 17.64 mV
+     - 11.7234 mV
      - at least 3
      - met on the schematic, at ff_cold_3v6
    * - enbl_overdrive
      - ff_hot_2v7
-     - 17.0 mV
+     - 11.3992 mV
      - at least 3
      - met on the schematic, at ff_cold_3v6
    * - enbl_overdrive
      - ff_cold_3v6 (worst)
-     - 9.55443 mV
+     - 6.8457 mV
      - at least 3
      - met on the schematic, at ff_cold_3v6
    * - enbl_overdrive
      - ss_rc_low
-     - 9.96 mV
+     - 7.32578 mV
      - at least 3
      - met on the schematic, at ff_cold_3v6
    * - enbl_overdrive
      - ff_rc_high
-     - 17.4738 mV
+     - 11.616 mV
      - at least 3
      - met on the schematic, at ff_cold_3v6
    * - assist_leakage
-     - ss_cold_3v6
-     - 50.57116 nA
+     - ss_cold_3v6 (worst)
+     - 284.2438 nA
      - at most 5
-     - missed on the schematic, at ff_hot_2v7
+     - missed on the schematic, at ss_cold_3v6
    * - assist_leakage
      - ss_hot_2v7
-     - 128.0256 nA
+     - 197.3154 nA
      - at most 5
-     - missed on the schematic, at ff_hot_2v7
+     - missed on the schematic, at ss_cold_3v6
    * - assist_leakage
-     - ff_hot_2v7 (worst)
-     - 191.724 nA
+     - ff_hot_2v7
+     - 107.4554 nA
      - at most 5
-     - missed on the schematic, at ff_hot_2v7
+     - missed on the schematic, at ss_cold_3v6
    * - assist_leakage
      - ff_cold_3v6
-     - 0.02024168 nA
+     - 0.004971579 nA
      - at most 5
-     - missed on the schematic, at ff_hot_2v7
+     - missed on the schematic, at ss_cold_3v6
    * - assist_leakage
      - ss_rc_low
-     - 173.8255 nA
+     - 194.336 nA
      - at most 5
-     - missed on the schematic, at ff_hot_2v7
+     - missed on the schematic, at ss_cold_3v6
    * - assist_leakage
      - ff_rc_high
-     - 0.03861944 nA
+     - 0.05012958 nA
      - at most 5
-     - missed on the schematic, at ff_hot_2v7
+     - missed on the schematic, at ss_cold_3v6

@@ -198,6 +198,12 @@ named in the README.
      - Moderate
      - R2/R3 from 11.13 to 10.61 by shorter R1 and R2 units; R3 and the branch currents kept.
      - tempco_box, drift, model_tap
+   * - FC9
+     - At ff, 125 C, 2.7 V the boost's charge on the mirror held DROP high past the gate's delay;
+       ENBL rose with the tap 13% under final.
+     - Serious
+     - Boost from W/L 1/8 to 0.42/12 (1.1 to 4.5 uA).
+     - enbl_ramp10_2v7_mismatch
    * - DR13
      - An upper bound on the ENBL drop is crossed by an allowed 5% overshoot.
      - Serious

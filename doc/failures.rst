@@ -591,6 +591,52 @@ Temperature box over its limit with the resistor's coefficient
    is, while its settled level falls. With R1 and R2 scaled down instead, the drop across R2
    shrinks during the start-up too, and the overshoot read 8.15%, 18.74% and 6.81%.
 
+ENBL early after LOOP_OK at ff, 125 C, 2.7 V
+   Symptom: at the ENBL edge on the 10 us ramp the tap was up to 13.15% under final (sample 12),
+   over 10% in 8 more of 30 samples and 10.00% nominal, at ff, 125 C, VCC 2.7 V, from the state
+   VCC off with VDD up settles to, with the resistor's coefficient (``signoff sim
+   signoff/needle_guard.toml ramp10 --corner ff_hot --at vdd=2.7 --samples 30``, 2026-12-27, drawn
+   core; row enbl_ramp10_2v7_mismatch). Cause, from the same runs with enbl_cmp's nodes saved: in
+   every sample DROP rose 0.4 us after LOOP_OK with the drop at about 0.67 of its regulated value,
+   and ENBL rose when the delayed LOOP_OK did, with the drop at 0.76 to 0.83 of it, not at the
+   threshold (0.864). The boost (3.6 to 13 uA, W/L 1/8) charges the mirror's diode node above its
+   running level; after LOOP_OK the output units keep sinking that current, X falls and DROP reads
+   high. At 2.7 V and 125 C the core still settles for about 2 us after LOOP_OK (the bias line
+   is still rising), and the gate's delay is at its shortest there (0.6 us). Attempts, each on
+   development copies of ramp10 in copies of those run folders, at ff, 125 C, 2.7 V (nominal and
+   sample 12) and the named corners:
+
+   - Mirror units of 3/15 in place of 4/20 (the same current density, 0.56 of the gate area):
+     at most 3.88% in the 30 samples at 2.7 V, but 11.75% at ff_hot sample 25 and 7.29 to 9.15% in
+     four more ff_hot samples (signoff sim, 30 samples at each corner). The mirror then settles
+     and DROP reads the drop, but X slews from its clamp for about 1 us, and ENBL at 3.6 V came
+     during the tap's overshoot.
+   - A larger gate capacitor on the delay (24 and 40 um2 in place of 16): sample 12 10.27 and
+     7.06%, but the release at ss_cold with VCC at 3.6 V, set by ENBL there, moved with it to
+     10.14 and 11.32 us.
+   - A delay with a PTAT trip (LD precharged to an NMOS diode fed by the chain, tripping where a
+     copy carries eight times the chain's current), longer at 125 C than at -40 C: with a 36 um2
+     gate sample 12 gave 6.5%, but ff_hot sample 25 13.8% and tt 6.7%; a delay that waits for the
+     core at 2.7 V puts ENBL in the overshoot at 3.6 V.
+   - Short-channel boost devices in the pair's well, drains to VSS while LOOP_OK is low, so that
+     the boost bypasses the mirror: with W/L 288 a side the mirror starved during the boost and
+     ENBL came 6 to 19 us late; at W/L 144 and 288 (L 1) the share moved with the corner, tt
+     sample 25 15.5%.
+   - Smaller boosts: W/L 0.42/20 (0.7 to 2.7 uA) gave at most 1.8% at 2.7 V and 7.2% at ff_hot,
+     but in ss_cold sample 4 DROP rose, fell and rose again (ENBL twice) and tt sample 25 read
+     9.6%; W/L 0.42/8 left sample 12 at 12.0%.
+
+   Fix: the boost at W/L 0.42/12 (1.1 to 4.5 uA at TAIL 1.3 V). Its smaller charge on the diode
+   node no longer holds DROP high at 2.7 V and 125 C, and DROP rises with the drop; at ss_cold and
+   tt the diode node still holds DROP high past the delay, as before. ramp10 with 30 samples at
+   each of ss_cold, tt and ff_hot and at each of them with VCC at 2.7 V (``signoff sim ... ramp10
+   --corner ss_cold,tt,ff_hot --samples 30``, 2026-12-27, drawn core): at most 4.33% at ff, 125 C,
+   2.7 V (13.15 before), 6.06% at ff_hot (2.70), 6.93% at tt (5.36) and 9.80% at ss_cold (4.25);
+   ENBL and RST_N rise once in every run; the worst overshoot at ff_hot falls from 12.45 to 8.09%.
+   The ss_cold figure has little margin: in sample 25 ENBL rises at the delayed LOOP_OK while the
+   tap is in the dip after the boost's end (drop at 0.63 of its regulated value), and the same
+   run with the boost device's drain drawn as for a W = 1 device read 10.5%.
+
 Benches
 -------
 

@@ -8,10 +8,14 @@ xt1 TAIL VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 xt2 TAIL VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail boost while LOOP_OK is low
-* the input gates see the wells as several pF until the pair conducts; 3 to 15 uA keeps the pair conducting
-* while LV2 and LV3 come up, before ENBL may rise
+* the input gates see the wells as several pF until the pair conducts; 1.1 to 4.5 uA (W/L 0.42/12, strong
+* inversion, TAIL at 1.3 V) keeps the pair conducting while LV2 and LV3 come up, before ENBL may rise. It is
+* no larger because it also charges the mirror's diode node above its running level, which after LOOP_OK
+* holds DROP high whatever the drop (below); that must end before the gate's delay does at ff, 125 C and
+* 2.7 V, where the core still settles after LOOP_OK. A smaller boost (W/L 0.42/20) let DROP rise and fall
+* twice at ss_cold (doc/failures.rst)
 xbs HB LOOP_OK VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbl TAIL VSS HB VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbl TAIL VSS HB VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair, one well on the common source
 * L = 4 keeps the pair deep in weak inversion: pfet tt L4, 1.4e-9 A/um on the LV2 side and 3.1e-10 A/um on
@@ -102,11 +106,11 @@ xdrp DROP YLB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xdrn DROP YLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LOOP_OK delayed on its rise for the gate
-* the boost's end steps the tail down from several uA to 0.5 uA; the mirror's diode node (about 2500 um2 of
-* gates) holds its charge for about half a microsecond and X falls meanwhile, so DROP reads high whatever
-* the drop (ramp10 at ff_hot: DROP rose with the drop at 0.68 of its regulated value); the gate waits
-* for the mirror to settle. Four bias units in series (60 nA at tt) charge a 16 um2 gate to the
-* inverter's trip in about 0.7 us; the delay follows the PTAT bias, as the mirror's settling does.
+* the boost's end steps the tail down from 1.1 to 4.5 uA to 0.5 uA; the mirror's diode node (about 2500 um2
+* of gates) holds its charge for several tenths of a microsecond, the output units keep sinking the boosted
+* current and X falls, so DROP reads high whatever the drop; the gate waits for the mirror to settle. Four
+* bias units in series (60 nA at tt) charge a 16 um2 gate to the inverter's trip: LOOP_OK to the delayed
+* LOOP_OK takes about 0.6 us at ff_hot, 0.9 us at tt and 1.2 us at ss_cold (ramp10).
 * LD sits at VCC or VSS, so the chain draws current only while LOOP_OK is low
 xdli_p LB LOOP_OK VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdli_n LB LOOP_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
