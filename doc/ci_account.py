@@ -14,7 +14,9 @@ needle_guard in the same build.
 
 prints a Markdown table, one row a configuration's bench, then the lines `unit: S s`,
 `longest run: ...` and `total: N units`. A folder with no run, a run without its log, or a build
-without the unit's run is an error (exit 1), never a zero.
+without the unit's run is an error (exit 1), never a zero. A deck's run whose log lacks ngspice's
+closing line (signoff stopped it at its time limit) is counted at that limit, 30 minutes, since
+its log's last write was at its start, and is listed on a line `stopped at the limit: ...`.
 """
 
 import argparse
@@ -32,21 +34,31 @@ class AccountError(Exception):
 
 # A deck's run writes run.log.cmd and run.log; a command bench command.log.cmd and command.log.
 MARKERS = ("run.log", "command.log")
+# ngspice's last line in batch mode once the control section has run; a deck's log without it is a
+# run that signoff stopped at its time limit (30 minutes for a run, none of the decks sets another)
+DECK_END = "Note: Simulation executed from .control section"
+LIMIT_SECONDS = 30 * 60
 
 
 def run_seconds(folder, name):
-    """Seconds from a run's start (its command file) to its end (its log's last write)."""
+    """Seconds from a run's start (its command file) to its end (its log's last write), and whether
+    the run was stopped at the time limit (a deck's log without ngspice's closing line)."""
     command, log = os.path.join(folder, name + ".cmd"), os.path.join(folder, name)
     if not os.path.isfile(log):
         raise AccountError(f"{folder}: {name}.cmd without {name} (a run that did not end)")
     seconds = os.stat(log).st_mtime - os.stat(command).st_mtime
     if seconds < 0:
         raise AccountError(f"{folder}: run.log is older than run.log.cmd")
-    return seconds
+    if name == "run.log":
+        with open(log, errors="replace") as handle:
+            if DECK_END not in handle.read():
+                return max(seconds, LIMIT_SECONDS), True
+    return seconds, False
 
 
-def find_runs(roots):
-    """{(config, bench): {case: seconds}} for every run folder under the roots."""
+def find_runs(roots, stopped=None):
+    """{(config, bench): {case: seconds}} for every run folder under the roots; the runs stopped at
+    the time limit are appended to stopped as (config, bench, case)."""
     runs = {}
     for root in roots:
         if not os.path.isdir(root):
@@ -64,7 +76,10 @@ def find_runs(roots):
             if "faults" in parts[:at] and parts.index("faults") + 1 < at:
                 config += ", fault " + parts[parts.index("faults") + 1]
             bench, case = parts[at + 1], os.sep.join(parts[at + 2:])
-            runs.setdefault((config, bench), {})[case] = run_seconds(folder, names[0])
+            seconds, cut = run_seconds(folder, names[0])
+            runs.setdefault((config, bench), {})[case] = seconds
+            if cut and stopped is not None:
+                stopped.append((config, bench, case))
             found += 1
         if not found:
             raise AccountError(f"no run folder under {root}")
@@ -91,8 +106,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="CI's simulation account in units of ramp10 at tt.")
     parser.add_argument("roots", nargs="+", help="build folders holding signoff run folders")
     arguments = parser.parse_args(argv)
+    stopped = []
     try:
-        rows, unit, total = account(find_runs(arguments.roots))
+        rows, unit, total = account(find_runs(arguments.roots, stopped))
     except (AccountError, OSError) as error:
         print(f"ci_account: {error}", file=sys.stderr)
         return 1
@@ -103,6 +119,8 @@ def main(argv=None):
     worst = max(rows, key=lambda row: row[5])
     print(f"unit: {unit:.1f} s")
     print(f"longest run: {worst[5]:.2f} units ({worst[0]} {worst[1]} {worst[6]})")
+    for config, bench, case in sorted(stopped):
+        print(f"stopped at the limit: {config} {bench} {case}, counted at {LIMIT_SECONDS / 60:.0f} minutes")
     print(f"total: {total:.0f} units")
     return 0
 

@@ -145,7 +145,7 @@ capacitors high) and ff_hot (fast, 3.6 V, 125 C, resistors and capacitors low). 
 Electrical characteristics
 --------------------------
 
-Figures of the CI run of commit 50b91cf (2026-12-27), the four core leaves simulated from their extracted layouts
+Figures of the CI run of commit 7ce279b (2026-12-27), the four core leaves simulated from their extracted layouts
 (capacitance only) and the rest from the schematic with estimated wire loads. Min and max are
 over the three corners; mismatch rows give the worst of 30 fixed-seed samples at each corner. The
 complete table, every row with its samples' mean and sigma, is ``doc/datasheet_table.rst``
@@ -187,14 +187,14 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
    * - 10 us ramp: tap within 2%, after VCC crosses 2.7 V (us)
      - at most 10
-     - 9.06
-     - 6.89
-     - 5.44
+     - 8.99
+     - 6.81
+     - 5.29
      -
    * - 10 us ramp: reset release after VCC crosses 2.7 V (us)
      - at most 10
-     - 8.84
-     - 6.75
+     - 8.91
+     - 6.67
      - 5.09
      -
    * - 1 ms ramp: settle and release after 2.7 V (us)
@@ -205,28 +205,28 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
    * - Tap error at the ENBL rising edge, 10 us ramp (%)
      - at most 10
-     - 2.52
-     - 3.62
-     - 0.71
-     - 5.36 (tt sample 20)
+     - 1.80
+     - 1.73
+     - 5.24
+     - 9.80 (ss_cold sample 25); 4.33 at ff, 125 C, VCC 2.7 V (sample 18)
    * - Tap error at the ENBL rising edge, 1 ms ramp (%)
      - at most 10
-     - 0.89
-     - 5.90
-     - 0.33
-     - 7.30 (tt sample 19); no value in ss_cold sample 12 (pending)
+     - 0.34
+     - 5.62
+     - 0.49
+     - 7.72 (tt sample 15); no value in ss_cold samples 7, 12 and 13 (pending)
    * - Overshoot of V12 over its final value, 10 us ramp (%)
      - at most 5
-     - 18.7 (pending)
+     - 17.5 (pending)
      - 8.2 (pending)
-     - 6.8 (pending)
-     - 24.3 (ss_cold sample 30; pending)
+     - 4.7
+     - 23.3 (ss_cold sample 30; pending)
    * - VDD_OK falling threshold, 10 mV/us (V)
      - 1.38 to 1.62
-     - 1.4740
+     - 1.4751
      - 1.4826
-     - 1.4875
-     - 1.4353 (ff_hot sample 25)
+     - 1.4878
+     - 1.4354 (ff_hot sample 25)
    * - VDD_OK delay, 1 V/us step 1.8 to 1.3 V (us)
      - at most 2
      - 1.24
@@ -259,16 +259,16 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
    * - ENBL_Q delay over V06's loaded time constant
      - at least 3
-     - 3.54
-     - 3.76
+     - 3.56
+     - 3.73
      - 3.50
      -
    * - Tap at VCC = 2.7 V against its final value, 1 ms ramp (%)
      - at most 0.5
-     - 0.023
-     - 0.023
-     - 0.010
-     - 3.16 (ff_hot sample 25); no value in ss_cold sample 12 (pending)
+     - 0.020
+     - 0.025
+     - 0.009
+     - 3.16 (ff_hot sample 25); no value in ss_cold samples 7, 12 and 13 (pending)
    * - 0.6 V, 1 V/us VCC glitch: tap move (mV, stretch)
      - at most 30
      - 86.0
@@ -286,7 +286,7 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      -
      -
      -
-     - 3 (ss_cold sample 12), 1 in 6 more ss_cold samples, 0 at tt; no value in ff_hot sample 27, where the solver left the physical solution (pending)
+     - 3 (ss_cold sample 12), 1 in 6 more ss_cold samples, 0 at tt and ff_hot (pending)
    * - OTA input offset sigma (mV)
      - at most 0.5
      -
@@ -387,7 +387,7 @@ Model against the mismatch runs
 -------------------------------
 
 The model's sigmas against two mismatch runs: the 30 fixed-seed samples of the CI run of commit
-50b91cf (2026-12-27), and one 200-sample run of ramp10 and vddok_ramp at ss_cold and ff_hot made
+7ce279b (2026-12-27), and one 200-sample run of ramp10 and vddok_ramp at ss_cold and ff_hot made
 outside CI with ``make mc`` (commit 2294534, 2026-12-25 23:14 to 2026-12-26 00:01, 46.6 minutes on
 4 workers, 10,781 CPU seconds; one vddok_ramp sample at each corner gave no value, ss_cold sample
 123 and ff_hot sample 40). The 200-sample run was made before the benches gave res_xhigh_po its
@@ -417,11 +417,11 @@ table above.
      - 9.12 mV (range 1.1356 to 1.2113 V)
    * - VDD_OK falling threshold, tt
      - 7.36 mV
-     - 8.52 mV
+     - 8.75 mV
      - not run
    * - VDD_OK falling threshold, ss_cold
      - 7.40 mV
-     - 8.50 mV
+     - 8.34 mV
      - 8.35 mV
    * - VDD_OK falling threshold, ff_hot
      - 7.14 mV
@@ -454,9 +454,9 @@ cold start. On a VCC ramp, with VDD at 1.8 V (figures of the 10 us ramp at tt, b
 7. por_seq sees RSTN_1V8 through two flops and releases CORE_RST_N HOLD_CYCLES clock edges later
    (256 at 24 MHz, 10.7 us, in the product; 2 at 500 kHz in the sequence bench).
 
-Timing on the 10 us ramp from VDD up and VCC at 0 V (CI run of commit 50b91cf, 2026-12-27): the tap is
-within 2% of its final value 6.9, 9.1 and 5.4 us after VCC crosses 2.7 V at tt, ss_cold and ff_hot,
-and RST_N rises 6.8, 8.8 and 5.1 us after it; at ss, -40 C with VCC ramped to 3.6 V it rises 9.7 us
+Timing on the 10 us ramp from VDD up and VCC at 0 V (CI run of commit 7ce279b, 2026-12-27): the tap is
+within 2% of its final value 6.8, 9.0 and 5.3 us after VCC crosses 2.7 V at tt, ss_cold and ff_hot,
+and RST_N rises 6.7, 8.9 and 5.1 us after it; at ss, -40 C with VCC ramped to 3.6 V it rises 9.7 us
 after the crossing (row release_vdd_up).
 On the 1 ms ramp both happen before VCC reaches 2.7 V. ENBL and RST_N rise exactly once on every
 ramp, at every corner and mismatch sample (rows enbl_once and rstn_once).
@@ -501,26 +501,26 @@ Curves
 Known limits
 ------------
 
-Every row below is missed in the CI run of commit 50b91cf (2026-12-27) and listed in
+Every row below is missed in the CI run of commit 7ce279b (2026-12-27) and listed in
 ``signoff/pending`` with its reason; none is waived. The verdict of that run is not a sign-off.
 
-- Start-up overshoot: V12 overshoots its final value by 6.8 to 18.7% on the 10 us ramp at the
-  three corners, and by up to 24.3% under mismatch, against the project's 5% bound (rows
-  startup_overshoot and startup_overshoot_mismatch). At ss_cold the bias current stays above its
-  running value for microseconds after the kick while X is held; at tt and ff_hot the end of the
-  ENBL comparator's tail boost dips the tap. ENBL rises once on the 10 us ramp, with the tap
-  within 5.4% of final at worst.
-- Cold starts at ss_cold: from VDD up and VCC at 0 V the reset is released 8.8 us after VCC
+- Start-up overshoot: V12 overshoots its final value by 17.5% at ss_cold and 8.2% at tt on the
+  10 us ramp (4.7% at ff_hot), and by up to 23.3% under mismatch, against the project's 5% bound
+  (rows startup_overshoot and startup_overshoot_mismatch). At ss_cold the bias current stays above
+  its running value for microseconds after the kick while X is held; at tt the end of the ENBL
+  comparator's tail boost dips the tap. ENBL rises once on the 10 us ramp, with the tap within
+  9.8% of final at worst (ss_cold sample 25, where ENBL rises in that dip, with 0.2 points to the
+  limit).
+- Cold starts at ss_cold: from VDD up and VCC at 0 V the reset is released 8.9 us after VCC
   crosses 2.7 V (9.7 us with VCC ramped to 3.6 V), but a cold start after a 20 us VCC-off gap or
   the fast switch-off releases 10.3 us after it in the sequence (row function, 2 wrong states at
   ss_cold, 0 at tt and ff_hot), and the restart from 0.5 V releases 10.1 to 10.6 us after it in 6
   of 30 ss_cold mismatch samples (row restart_mismatch); tt releases in time in every sample.
-- Restart bench at ff_hot: in sample 27 the solver leaves the physical solution 3 us after the
-  power-up ramp, so row restart_mismatch has no figure in that run; the other 29 ff_hot samples
-  have no wrong state.
-- One ss_cold mismatch sample (12 of 30): the bias generator's mismatch starves the amplifier's
-  second stage, LOOP_OK never rises and ENBL stays low on the 1 ms ramp (rows enbl_ramp1ms_mismatch,
-  startup and line_2v7_mismatch give no value) and after the restarts.
+- Three ss_cold mismatch samples on the 1 ms ramp: in sample 12 the bias generator's mismatch
+  starves the amplifier's second stage, LOOP_OK never rises and ENBL stays low (also after the
+  restarts); in sample 7 the solver ends the run in the kit resistor's false solution (V12 at
+  -1.03 V), and sample 13's run does not end within signoff's 30 minutes. Rows
+  enbl_ramp1ms_mismatch, startup and line_2v7_mismatch give no value.
 - Line regulation in one ff_hot mismatch sample (25 of 30): the tap falls 3.2% as VCC rises from
   2.7 to 3.6 V on the 1 ms ramp, so it settles 141 us late (rows startup and line_2v7_mismatch).
 - OTA input offset sigma: 0.508 mV over 30 samples at tt, against at most 0.5 mV (the model
@@ -529,10 +529,10 @@ Every row below is missed in the CI run of commit 50b91cf (2026-12-27) and liste
   expression overflowed during the operating point's first iterations, so that row has no figure.
 - The VCC glitch (stretch row, not binding): a 0.6 V, 1 V/us glitch moves the tap by up to 89 mV,
   against a goal of 30 mV.
-- Project items also open: the corner crossings (doc/crossings.rst, commit 014c24f, before the
-  benches' corrections) show overshoot of up to 30.3% at ss, -40 C, 3.6 V and assist leakage of 51
-  to 192 nA read early in the bench's window; ENBL_Q's delay is 2.65 constants of V06 at ff,
-  125 C, 2.7 V (2.94 before, against 3; a run before the core's resistors were re-centred); the
-  10 us ramp's 50 ns time step moves the ENBL error by 5.6% when halved; CI's account is 1008 units
-  against 300 (signoff/pending, ci_time).
+- Project items also open: the corner crossings (doc/crossings.rst, make crossings on the
+  netlists of commit 7ce279b) show overshoot of up to 37.5% at ss, -40 C, 3.6 V, assist leakage of
+  107 to 284 nA read early in the bench's window, and no loop figure at ff, -40 C, 3.6 V (the kit
+  resistor's expression overflows); ENBL_Q's delay is 2.31 constants of V06 at ff, 125 C, 2.7 V,
+  against 3; the 10 us ramp's 50 ns time step moves the ENBL error by 5.6% when halved; CI's
+  account is 941 units against 300 (signoff/pending, ci_time).
 - All offsets and accuracies are before trim; the trim of R3 is later work.

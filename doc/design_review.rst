@@ -172,10 +172,9 @@ named in the README.
        ss and ff (a development sweep of enbl_cmp with an ideal core at the nine process and temperature points,
        not committed). The gate takes LOOP_OK delayed by about 0.7 us, since
        the end of the comparator's tail boost made DROP read high for about half a microsecond
-       (doc/failures.rst). enbl_overdrive at least 7.1 mV in 90 samples; enbl_ramp10 at most 3.3%
-       at the three corners and 2.9% in 30 ff_hot samples; enbl_ramp1ms_mismatch at most 5.4% in
-       29 ss_cold samples, and no value in sample 12, where LOOP_OK never rises (bias mismatch in
-       bg_ota, open in signoff/pending).
+       (doc/failures.rst). In the CI run of commit 7ce279b: enbl_overdrive at least 5.5 mV in 90
+       samples; enbl_ramp10 at most 5.2% at the three corners and 9.8% in their 90 samples;
+       enbl_ramp1ms_mismatch no value in ss_cold samples 7, 12 and 13 (signoff/pending).
      - enbl_ramp1ms_mismatch, enbl_overdrive
    * - FC6
      - At ss_cold the restart from 1.0 V released 12.9 us after VCC crossed 2.7 V.

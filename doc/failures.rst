@@ -774,6 +774,14 @@ Restart bench in a false solution at ff_hot sample 27
    (development reruns, 2026-12-27). Fix: open; Gear in the restart deck would move the release
    times of every sample and was not tried over the 90 runs.
 
+CI account counted a stopped run at 1 s
+   Symptom: the account of the CI run of commit 7ce279b gave ramp1ms 161 units and 846 in all,
+   while ramp1ms's ss_cold sample 13 had run until signoff stopped it at its 30-minute limit.
+   Cause: doc/ci_account.py takes a run's time from its command file to its log's last write, and
+   ngspice writes nothing to the log between the transient's start and its end. Fix: a deck's
+   run whose log lacks ngspice's closing line is counted at the 30-minute limit and listed on a
+   line of its own (test_stopped_run_counts_at_the_limit); on that build the account is 941 units.
+
 Layout
 ------
 

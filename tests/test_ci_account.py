@@ -15,8 +15,9 @@ import ci_account  # noqa: E402
 START = 1_800_000_000.0
 
 
-def make_run(root, config, bench, case, seconds, marker="run.log", ended=True):
-    """A run folder whose command file was written at START and whose log at START + seconds."""
+def make_run(root, config, bench, case, seconds, marker="run.log", ended=True, closed=True):
+    """A run folder whose command file was written at START and whose log at START + seconds;
+    closed=False leaves out ngspice's closing line, as in a run stopped at the time limit."""
     folder = root / config / "spec" / bench / case
     folder.mkdir(parents=True)
     command = folder / f"{marker}.cmd"
@@ -24,7 +25,8 @@ def make_run(root, config, bench, case, seconds, marker="run.log", ended=True):
     os.utime(command, (START, START))
     if ended:
         log = folder / marker
-        log.write_text("No. of Data Rows : 10\n")
+        log.write_text("No. of Data Rows : 10\n"
+                       + ("Note: Simulation executed from .control section \n" if closed else ""))
         os.utime(log, (START + seconds, START + seconds))
     return folder
 
@@ -119,3 +121,24 @@ def test_fault_runs_are_named_by_their_fault(tmp_path):
     rows, _, total = ci_account.account(ci_account.find_runs([tmp_path]))
     assert {row[0] for row in rows} == {"needle_guard", "needle_guard, fault trim"}
     assert total == pytest.approx(2.5)
+
+
+def test_stopped_run_counts_at_the_limit(tmp_path):
+    make_run(tmp_path, "needle_guard", "ramp10", "tt", 20)
+    make_run(tmp_path, "needle_guard", "ramp1ms", "ss_cold_sample_13", 1, closed=False)
+    make_run(tmp_path, "needle_guard", "ramp1ms", "tt", 40)
+    result = run_cli(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "| needle_guard | ramp1ms | 2 | 1840 | 92.0 | 90.00 (ss_cold_sample_13) |" in lines
+    assert "stopped at the limit: needle_guard ramp1ms ss_cold_sample_13, counted at 30 minutes" in lines
+    assert lines[-1] == "total: 93 units"
+
+
+def test_command_log_needs_no_closing_line(tmp_path):
+    make_run(tmp_path, "needle_guard", "ramp10", "tt", 20)
+    make_run(tmp_path, "needle_guard", "model", "tt", 10, marker="command.log", closed=False)
+    result = run_cli(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "| needle_guard | model | 1 | 10 | 0.5 | 0.50 (tt) |" in result.stdout.splitlines()
+    assert "stopped" not in result.stdout
