@@ -60,8 +60,9 @@ set wr_vecnames
 listing expand > res_tc_devices.txt
 shell python3 $ROOT/bench/res_tc.py
 source res_tc.ngs
-* VDD at 2 mV/us through both trips from 45 us, then VCC likewise from 310 us; the slow
-* ramps keep the comparator's delay out of the hysteresis (under 4 mV)
+* VDD at 2 mV/us through both trips from 45 us, then VCC likewise from 310 us; each trip is read where
+* the flag moves, so each hysteresis includes the comparator's delay on both edges (the ramp's slope
+* times the delays), and a slower ramp reads a smaller one
 * the state in use before VCC rises: VDD up and VCC at 0 V, where the release's bias reset ties VBP to
 * VCC and every VCC-domain node sits at 0 V (the operating point there, ramp10 at the three corners); the
 * run starts there with uic and VDD at its source, and the measurement checks at the ramp's start that

@@ -28,7 +28,8 @@ The core is a ratio-set bandgap, V_REF = V_BE1 + (R2/R3) dV_BE with dV_BE = VT l
 amplifier is a PMOS-input two-stage Miller OTA. Its start-up assist boosts the amplifier's tail
 and pulls the core's LV2 and LV3 nodes down while VCC rises, so the amplifier sees a real input
 difference at every corner and mismatch sample, and then switches fully off. Devices are the
-kit's g5v0d10v5 MOS, pnp_05v5, res_xhigh_po and cap_mim_m3_1. All offsets and accuracies in this
+kit's g5v0d10v5 MOS, pnp_05v5, res_xhigh_po and cap_mim_m3_1, and one core-oxide nfet_01v8, a
+diode in the VCC-absent clamp, whose nodes stay under 1 V. All offsets and accuracies in this
 datasheet are before trim.
 
 Block diagram
@@ -233,19 +234,19 @@ complete table, every row with its samples' mean and sigma, is ``doc/datasheet_t
      - 0.87
      - 0.58
      -
-   * - VDD_OK hysteresis (mV)
+   * - VDD_OK hysteresis, 2 mV/us ramp, comparator delay included (mV)
      - 15 to 45
      - 31.0
      - 30.5
      - 32.6
      -
-   * - VCC_OK falling threshold (V)
+   * - VCC_OK falling threshold, 2 mV/us (V)
      - 2.208 to 2.592
      - 2.3914
      - 2.3957
      - 2.3972
      -
-   * - VCC_OK hysteresis (mV)
+   * - VCC_OK hysteresis, 2 mV/us ramp, comparator delay included (mV)
      - 25 to 75
      - 39.1
      - 41.6
@@ -458,8 +459,10 @@ Timing on the 10 us ramp from VDD up and VCC at 0 V (CI run of commit 7ce279b, 2
 within 2% of its final value 6.8, 9.0 and 5.3 us after VCC crosses 2.7 V at tt, ss_cold and ff_hot,
 and RST_N rises 6.7, 8.9 and 5.1 us after it; at ss, -40 C with VCC ramped to 3.6 V it rises 9.7 us
 after the crossing (row release_vdd_up).
-On the 1 ms ramp both happen before VCC reaches 2.7 V. ENBL and RST_N rise exactly once on every
-ramp, at every corner and mismatch sample (rows enbl_once and rstn_once).
+On the 1 ms ramp both happen before VCC reaches 2.7 V. On the 10 us ramp ENBL and RST_N rise
+exactly once at every corner and mismatch sample (rows enbl_once and rstn_once). On the 1 ms ramp
+ENBL can rise twice in fast, hot mismatch samples, before VCC_OK rises (ff_hot samples 3 and 7 in
+the same CI run); RST_N rises once.
 
 .. image:: plots/powerup_corners.png
    :alt: Power-up on a 10 us VCC ramp at tt, ss_cold and ff_hot

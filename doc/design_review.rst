@@ -38,10 +38,8 @@ covers it. Rows named here are those of ``signoff/needle_guard.toml`` and its lo
    * - DR4
      - With a fixed threshold the ENBL window closes at the temperature ends under OTA offset.
      - Serious
-     - Threshold set by a 12:3 ratioed NMOS mirror under an equal pair of 1152 um2 a side (about
-       n VT ln 4), so no bias current enters it (enbl_cmp). Measured k is 0.88, 0.84 and 0.81 of the
-       regulated drop at ss_cold, tt and ff_hot: below the planned 0.85 at the hot end, since n
-       falls with temperature (doc/failures.rst).
+     - Threshold set by a ratioed NMOS mirror under an equal PMOS pair of 1152 um2 a side, so no
+       bias current enters it (enbl_cmp); the ratio and the pair's length are those of FC5.
      - enbl_ramp10_mismatch, enbl_ramp1ms_mismatch, enbl_overdrive
    * - DR5
      - Both OK comparators read OK while V06 is still low, so a VCC off-on with VDD at 1.45 V gives
@@ -93,11 +91,12 @@ covers it. Rows named here are those of ``signoff/needle_guard.toml`` and its lo
        triggered by VCC rising from zero need not fire again, leaving reset asserted.
      - Serious
      - The kick is level-sensitive: it acts whenever the bias current is absent, whatever VCC did
-       before (bg_start). At tt and ff_hot without mismatch every restart releases within 10 us;
-       under mismatch at tt two samples release at 10.6 and 11.1 us (function_mismatch); at ss_cold
-       the restart from 1.0 V on the 10 us ramp releases 12.9 us after VCC crosses 2.7 V, since the
-       bias line already conducts there and the kick does not fire (open, doc/failures.rst).
-     - function_tt, function, function_mismatch (restarts from 0.5, 1.0 and 1.5 V on both ramps)
+       before (bg_start); while VCC is under 1.3 to 1.8 V the bias line is tied to VCC, so a
+       restart gets the cold start's kick (FC6, FC7). In the CI run of commit 7ce279b the restarts
+       release in time at tt and ff_hot; at ss_cold they release 10.1 to 10.6 us after VCC crosses
+       2.7 V in 6 of 30 samples and up to 12.8 us in sample 12 (restart_mismatch), and 10.3 us in 2 states
+       of the sequence (function); open, signoff/pending.
+     - function_tt, function, restart_mismatch
 
 Review of the first cut and of the revised plan
 -----------------------------------------------
@@ -126,9 +125,9 @@ named in the README.
        running current; a tail pre-charge runs only until a small fifth device of the pair conducts;
        X is held on a diode replica of the second stage at its running share until the mirror is
        charged, so OUT12 cannot ride up; LOOP_OK counts only after that hold; the tail boost ends on
-       a latched, qualified LOOP_OK (bg_ota, bg_start, bg_core). ENBL and RST_N now rise once with no
-       runt at every corner and sample; the overshoot is still 8.4 to 12.9% at the three corners on
-       the drawn core (open, signoff/pending).
+       a latched, qualified LOOP_OK (bg_ota, bg_start, bg_core). On the 10 us ramp ENBL and RST_N now
+       rise once with no runt at every corner and sample; the overshoot is still 4.7 to 17.5% at the
+       three corners on the drawn core in the CI run of commit 7ce279b (open, signoff/pending).
      - startup_overshoot, startup_overshoot_mismatch, enbl_once, enbl_once_mismatch, rstn_once,
        rstn_once_mismatch, rstn_runt, rstn_runt_mismatch
    * - FC2
@@ -218,12 +217,11 @@ named in the README.
    * - DR15
      - ENBL_Q's delay against the loaded V06.
      - Serious
-     - Measured, no change needed: the bench enblq steps 20 nA into V06 once the monitor has
-       settled and reads V06's loaded constant from its response (every load on the node, the
-       string's real source resistance); ENBL_Q's delay after ENBL is 4.3, 5.3 and 3.3 of those
-       constants at tt, ss_cold and ff_hot (CI run of commit 24eeb70; constants about 0.55, 0.66
-       and 0.49 us in the first runs of the bench), about half the review's hand estimate of 1.0
-       to 1.2 us; what makes the difference was not broken down.
+     - Measured: the bench enblq steps 20 nA into V06 once the monitor has settled and reads
+       V06's loaded constant from its response (every load on the node, the string's real source
+       resistance); the delay's trip is that of FC7. In the CI run of commit 7ce279b ENBL_Q's delay after ENBL
+       is 3.73, 3.56 and 3.50 of those constants at tt, ss_cold and ff_hot; at ff, 125 C, 2.7 V it
+       is 2.31 (signoff/pending, crossing_enblq_delay; open).
      - enblq_delay (own row, at least 3, every corner); function_tt, function (VCC off-on with
        VDD at 1.45 V)
    * - DR16

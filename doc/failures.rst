@@ -667,8 +667,9 @@ Tap above VCC after a restart in mismatch samples
    stuck in a false state (taps at -0.99 and -2.47 V with VCC 0.6 V above its source), and the
    nominal ss_cold sequence jumped to V12 = 4012 V at 325 us and gave no count (CI run of commit
    6816fe9). In the same partial ss_cold run, sample 15 counted 42 wrong states, with RST_N still
-   low 32 us after the 10 us restart from 1.0 V; that sample was not examined further. Open: the
-   row function_mismatch lists the tt samples.
+   low 32 us after the 10 us restart from 1.0 V; that sample was not examined further. The
+   sequence's mismatch row (function_mismatch) was later replaced by restart_mismatch, which runs
+   the restarts without the sequence's long tail (FC4).
 
 VDD_OK benches found no falling VDD after the change to uic
    Symptom: 'no fall_v: supply never falls' at every corner (vddok_ramp, vddok_step and vccok, full
@@ -966,3 +967,19 @@ Brown-out trips read in the wrong state at ff_hot
    been read as its trip. Fix: the input starts 40 mV above V06, the trips are read from the ramp's
    start, and an output that is not high there stops the bench; tt and ss_cold give the same trips
    as before.
+
+Documents
+---------
+
+Statements the runs did not bear out
+   Symptom: the datasheet said that ENBL and RST_N rise exactly once on every ramp, but its rows
+   enbl_once and rstn_once run the 10 us ramp only, and on the 1 ms ramp ENBL rose twice in ff_hot
+   mismatch samples 3 and 7 (ramp1ms's enbl_rises, CI run of commit 7ce279b); the device list left
+   out release's core-oxide nfet_01v8 diode; the vccok deck said that its 2 mV/us ramps keep the
+   comparators' delay out of the hysteresis (under 4 mV), which no run measured, and vccok_fall's
+   description gave a 10 mV/us ramp; the design review still gave the first cut's ENBL mirror
+   (12:3), a removed row (function_mismatch) and figures of older runs. Cause: each statement was
+   written for an earlier circuit or bench, or for a wider case than its run. Fix: each now says
+   what its run shows: single edges on the 10 us ramp, the 1 ms ramp's double ENBL before VCC_OK
+   rises, the diode with its nodes under 1 V, the hysteresis rows read on 2 mV/us ramps with the
+   comparators' delay included, and the review's figures from the CI run of commit 7ce279b.

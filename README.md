@@ -8,7 +8,8 @@ switches VCC off between frames. The core is a ratio-set bandgap whose loop ampl
 start-up assist: while VCC rises, the assist boosts the amplifier's tail current and pulls the
 core's LV2 and LV3 nodes down, so that the amplifier sees a real input difference, and then it
 switches fully off. Every block is a transistor-level SPICE subcircuit on the kit's g5v0d10v5 MOS,
-pnp_05v5, res_xhigh_po and cap_mim_m3_1 devices. The core's four leaves (bg_pnp, bg_res, bg_ota,
+pnp_05v5, res_xhigh_po and cap_mim_m3_1 devices, and one core-oxide nfet_01v8, a diode in the
+VCC-absent clamp, whose nodes stay under 1 V. The core's four leaves (bg_pnp, bg_res, bg_ota,
 bg_start) are drawn in gdstk, pass signoff's DRC and LVS, and every row of the monitor is
 simulated on their extracted netlists. Four Schmitt down-shifters and a VDD power-on detect hand
 the monitor's outputs to the reset logic por_seq (synthesisable SystemVerilog on VDD, routed
@@ -68,9 +69,9 @@ three VCC-domain outputs low.
 ## Results
 
 The figures come from the CI run of commit 7ce279b (`.ci/run`, that is `make test`, on a clean clone
-with an empty HOME, 2026-12-27), copied from its `build/signoff/needle_guard/spec/table.md`. Every
-bench gives res_xhigh_po the kit's body temperature coefficient, which ngspice drops
-(`bench/res_tc.py`), and every whole-monitor bench starts from the state in use, VDD up and VCC at
+with an empty HOME, 2026-12-27), copied from its `build/signoff/needle_guard/spec/table.md`, with
+the ramp of the two hysteresis rows added. Every bench gives res_xhigh_po the kit's body
+temperature coefficient, which ngspice drops (`bench/res_tc.py`), and every whole-monitor bench starts from the state in use, VDD up and VCC at
 0 V, which the measurement checks at the ramp's start (`bench/measure.py`). In that run the four
 drawn leaves are simulated from their extractions (capacitance only, `signoff extract`);
 tap_string, the dividers, the comparators, release, the down-shifters, vdd_por and the levels above
@@ -129,8 +130,8 @@ are the reset logic's, run once.
 | line_2v7 | at most 0.5 | 0.0246 | % | tt | met on the schematic |
 | line_2v7_mismatch | at most 0.5 |  | % |  | not measured, pending |
 | vccok_fall | at least 2.208, at most 2.592 | 2.3914 | V | ss_cold | met on the schematic |
-| vccok_hysteresis | at least 25, at most 75 | 39.114 | mV | ss_cold | met on the schematic |
-| vddok_hysteresis | at least 15, at most 45 | 32.627 | mV | ff_hot | met on the schematic |
+| vccok_hysteresis (2 mV/us ramp, comparator delay included) | at least 25, at most 75 | 39.114 | mV | ss_cold | met on the schematic |
+| vddok_hysteresis (2 mV/us ramp, comparator delay included) | at least 15, at most 45 | 32.627 | mV | ff_hot | met on the schematic |
 
 In that run enbl_ramp1ms_mismatch, startup and line_2v7_mismatch have no figure: three ss_cold
 samples of the 1 ms ramp give no value. In sample 12 LOOP_OK never rises (the bias generator's
