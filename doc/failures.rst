@@ -973,13 +973,13 @@ Documents
 
 Statements the runs did not bear out
    Symptom: the datasheet said that ENBL and RST_N rise exactly once on every ramp, but its rows
-   enbl_once and rstn_once run the 10 us ramp only, and on the 1 ms ramp ENBL rose twice in ff_hot
-   mismatch samples 3 and 7 (ramp1ms's enbl_rises, CI run of commit 7ce279b); the device list left
-   out release's core-oxide nfet_01v8 diode; the vccok deck said that its 2 mV/us ramps keep the
-   comparators' delay out of the hysteresis (under 4 mV), which no run measured, and vccok_fall's
-   description gave a 10 mV/us ramp; the design review still gave the first cut's ENBL mirror
-   (12:3), a removed row (function_mismatch) and figures of older runs. Cause: each statement was
-   written for an earlier circuit or bench, or for a wider case than its run. Fix: each now says
+   enbl_once and rstn_once run the 10 us ramp only, and on the 1 ms ramp ENBL rose twice in 7 of 30
+   ff_hot mismatch samples, at VCC under 1.5 V (ramp1ms's enbl_rises, CI run of commit c61f32c); the
+   device list left out release's core-oxide nfet_01v8 diode; the vccok deck said that its 2 mV/us
+   ramps keep the comparators' delay out of the hysteresis (under 4 mV), which no run measured, and
+   vccok_fall's description gave a 10 mV/us ramp; the design review still gave the first cut's ENBL
+   mirror (12:3), a removed row (function_mismatch) and figures of older runs. Cause: each statement
+   was written for an earlier circuit or bench, or for a wider case than its run. Fix: each now says
    what its run shows: single edges on the 10 us ramp, the 1 ms ramp's double ENBL before VCC_OK
    rises, the diode with its nodes under 1 V, the hysteresis rows read on 2 mV/us ramps with the
    comparators' delay included, and the review's figures from the CI run of commit 7ce279b.
