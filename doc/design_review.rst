@@ -94,8 +94,8 @@ covers it. Rows named here are those of ``signoff/needle_guard.toml`` and its lo
        before (bg_start); while VCC is under 1.3 to 1.8 V the bias line is tied to VCC, so a
        restart gets the cold start's kick (FC6, FC7). In the CI run of commit 7ce279b the restarts
        release in time at tt and ff_hot; at ss_cold they release 10.1 to 10.6 us after VCC crosses
-       2.7 V in 6 of 30 samples and up to 12.8 us in sample 12 (restart_mismatch), and 10.3 us in 2 states
-       of the sequence (function); open, signoff/pending.
+       2.7 V in 6 of 30 samples and up to 12.8 us in sample 12 (restart_mismatch), and 10.3 us in
+       2 states of the sequence (function); open, signoff/pending.
      - function_tt, function, restart_mismatch
 
 Review of the first cut and of the revised plan
@@ -219,9 +219,9 @@ named in the README.
      - Serious
      - Measured: the bench enblq steps 20 nA into V06 once the monitor has settled and reads
        V06's loaded constant from its response (every load on the node, the string's real source
-       resistance); the delay's trip is that of FC7. In the CI run of commit 7ce279b ENBL_Q's delay after ENBL
-       is 3.73, 3.56 and 3.50 of those constants at tt, ss_cold and ff_hot; at ff, 125 C, 2.7 V it
-       is 2.31 (signoff/pending, crossing_enblq_delay; open).
+       resistance); the delay's trip is that of FC7. In the CI run of commit 7ce279b ENBL_Q's
+       delay after ENBL is 3.73, 3.56 and 3.50 of those constants at tt, ss_cold and ff_hot; at ff,
+       125 C, 2.7 V it is 2.31 (signoff/pending, crossing_enblq_delay; open).
      - enblq_delay (own row, at least 3, every corner); function_tt, function (VCC off-on with
        VDD at 1.45 V)
    * - DR16

@@ -71,8 +71,8 @@ three VCC-domain outputs low.
 The figures come from the CI run of commit 7ce279b (`.ci/run`, that is `make test`, on a clean clone
 with an empty HOME, 2026-12-27), copied from its `build/signoff/needle_guard/spec/table.md`, with
 the ramp of the two hysteresis rows added. Every bench gives res_xhigh_po the kit's body
-temperature coefficient, which ngspice drops (`bench/res_tc.py`), and every whole-monitor bench starts from the state in use, VDD up and VCC at
-0 V, which the measurement checks at the ramp's start (`bench/measure.py`). In that run the four
+temperature coefficient, which ngspice drops (`bench/res_tc.py`), and every whole-monitor bench
+starts from the state in use, VDD up and VCC at 0 V, which the measurement checks at the ramp's start (`bench/measure.py`). In that run the four
 drawn leaves are simulated from their extractions (capacitance only, `signoff extract`);
 tap_string, the dividers, the comparators, release, the down-shifters, vdd_por and the levels above
 (bg_core, needle_guard) stay schematic with their estimated wire loads, which is why signoff words
