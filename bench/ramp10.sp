@@ -1,6 +1,9 @@
 needle-guard 10 us VCC ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3 vcore=1.8
+* largest time step of the transient, 50 ns for CI's time; a row may set it smaller (tmax)
+.param tmax=50n
+.csparam tmax={tmax}
 
 .include ../netlist/needle_guard.spice
 .include ../netlist/bg_core.spice
@@ -62,7 +65,7 @@ source res_tc.ngs
 * VDD is at its source and VBP has settled at VCC (bench/measure.py)
 save v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)
 save v(vcc_src) v(vcc) v(v12) v(enbl) v(rst_n)
-tran 10n 51u 0 50n uic
+tran 10n 51u 0 $&tmax uic
 wrdata ramp10.txt v(vcc_src) v(vcc) v(v12) v(enbl) v(rst_n)
 wrdata start_state.txt v(vcc_src) v(vcc) v(vdd_src) v(vdd) v(xdut.vbp)
 .endc
