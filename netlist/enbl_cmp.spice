@@ -108,9 +108,10 @@ xdrn DROP YLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1
 * LOOP_OK delayed on its rise for the gate
 * the boost's end steps the tail down from 1.1 to 4.5 uA to 0.5 uA; the mirror's diode node (about 2500 um2
 * of gates) holds its charge for several tenths of a microsecond, the output units keep sinking the boosted
-* current and X falls, so DROP reads high whatever the drop; the gate waits for the mirror to settle. Four
-* bias units in series (60 nA at tt) charge a 16 um2 gate to the inverter's trip: LOOP_OK to the delayed
-* LOOP_OK takes about 0.6 us at ff_hot, 0.9 us at tt and 1.2 us at ss_cold (ramp10).
+* current and X falls, so DROP reads high whatever the drop; the gate waits for the mirror to settle, and at
+* ss_cold for the tap's dip after LOOP_OK. Four bias units in series (60 nA at tt) charge a 17.6 um2 gate to
+* the inverter's trip: LOOP_OK to the delayed LOOP_OK takes about 0.66 us at ff_hot, 0.80 us there with VCC at
+* 2.7 V, 0.92 us at tt and 1.41 us at ss_cold (ramp10, 10 ns step).
 * LD sits at VCC or VSS, so the chain draws current only while LOOP_OK is low
 xdli_p LB LOOP_OK VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdli_n LB LOOP_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -120,12 +121,18 @@ xds3 D3 VBP D2 VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 xds4 LD VBP D3 VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cleared at once when LOOP_OK falls
 xdrs LD LB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* gate capacitor, about 45 fF once LD passes the NMOS threshold; a 9 um2 gate let DROP's false high through
-* at ff_hot (ENBL at 5.9% tap error), 16 um2 does not
-xdc VSS LD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* weak PMOS, so LDB trips near the NMOS threshold
-xdi1p LDB LD VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdi1n LDB LD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate capacitor, about 50 fF once LD passes the NMOS threshold; a 9 um2 gate let DROP's false high through
+* at ff_hot (ENBL at 5.9% tap error), 16 um2 with the inverter's PMOS on LD left ss_cold sample 25 at 10.5%,
+* 17.6 um2 with the trip below gives 8.4% there (doc/failures.rst)
+xdc VSS LD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* LDB's load is one bias unit, so LD trips where a 0.42/4 NMOS sinks one unit: 1.15 V at ss_cold and 1.18 V
+* there with VCC at 3.6 V, 1.01 V at ff, 125 C, 2.7 V and 1.09 V at ff_hot (a weak PMOS on LD tripped 1.04
+* and 1.16 V at ss_cold, 0.86 and 0.98 V at ff); the delay is 1.41 us at ss_cold and 1.17 us there with VCC
+* at 3.6 V (ramp10, 10 ns step). Once LOOP_OK is high the unit flows through the NMOS (0.25 uA at tt)
+xdi1p LDB VBP VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdi1n LDB LD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* LDB held high while LOOP_OK is low, so LOKD is low from the ramp's start, before the bias unit conducts
+xdi1r LDB LOOP_OK VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi2p LOKD LDB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdi2n LOKD LDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
