@@ -5,7 +5,7 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 ranges: slow and cold at the highest VCC, slow and hot at the lowest, fast and hot at the lowest,
 fast and cold at the highest, and the passives against the transistors (slow with low resistors and
 capacitors, fast with high ones). The definitions are in ``crossings/crossings.toml`` and the run is
-``make crossings`` (make crossings on the tree of the commit that sets enbl_cmp's boost to W/L 0.42/12, 2026-12-27, on 7 cores in 96 s). This file is written by ``doc/crossings_table.py`` from that run's
+``make crossings`` (make crossings on the tree of commit 83fec10, 2026-12-27, 4 jobs on 8 cores beside a CI run, in 8.7 minutes). This file is written by ``doc/crossings_table.py`` from that run's
 ``spec/table.md`` and ``spec/values.csv``; the verdict of each row is signoff's, judged on the
 worst case of the row, which the last column names.
 
@@ -19,24 +19,14 @@ worst case of the row, which the last column names.
      - Figure
      - Limit
      - Row verdict (worst case)
-   * - loop_pm
-     - every case
-     - no figure
-     - at least 45
-     - not measured
-   * - loop_gm
-     - every case
-     - no figure
-     - at least 10
-     - not measured
    * - tap
      - ss_cold_3v6
-     - 1.198034 V
+     - 1.198036 V
      - at least 1.128, at most 1.272
      - met on the schematic, at ff_cold_3v6
    * - tap
      - ss_hot_2v7
-     - 1.200548 V
+     - 1.200549 V
      - at least 1.128, at most 1.272
      - met on the schematic, at ff_cold_3v6
    * - tap
@@ -46,137 +36,137 @@ worst case of the row, which the last column names.
      - met on the schematic, at ff_cold_3v6
    * - tap
      - ff_cold_3v6 (worst)
-     - 1.197492 V
+     - 1.197496 V
      - at least 1.128, at most 1.272
      - met on the schematic, at ff_cold_3v6
    * - tap
      - ss_rc_low
-     - 1.199653 V
+     - 1.199652 V
      - at least 1.128, at most 1.272
      - met on the schematic, at ff_cold_3v6
    * - tap
      - ff_rc_high
-     - 1.19835 V
+     - 1.198349 V
      - at least 1.128, at most 1.272
      - met on the schematic, at ff_cold_3v6
    * - ramp10_settle
      - ss_cold_3v6
-     - 8.189 us
+     - 8.125 us
      - at most 10
      - met on the schematic, at ss_hot_2v7
    * - ramp10_settle
      - ss_hot_2v7 (worst)
-     - 9.581 us
+     - 9.582 us
      - at most 10
      - met on the schematic, at ss_hot_2v7
    * - ramp10_settle
      - ff_hot_2v7
-     - 6.111 us
+     - 6.153 us
      - at most 10
      - met on the schematic, at ss_hot_2v7
    * - ramp10_settle
      - ff_cold_3v6
-     - 8.651 us
+     - 8.823 us
      - at most 10
      - met on the schematic, at ss_hot_2v7
    * - ramp10_settle
      - ss_rc_low
-     - 7.01 us
+     - 7.157 us
      - at most 10
      - met on the schematic, at ss_hot_2v7
    * - ramp10_settle
      - ff_rc_high
-     - 6.373 us
+     - 6.356 us
      - at most 10
      - met on the schematic, at ss_hot_2v7
    * - ramp10_release
      - ss_cold_3v6 (worst)
-     - 9.697 us
+     - 9.572 us
      - at most 10
      - met on the schematic, at ss_cold_3v6
    * - ramp10_release
      - ss_hot_2v7
-     - 9.519 us
+     - 9.526 us
      - at most 10
      - met on the schematic, at ss_cold_3v6
    * - ramp10_release
      - ff_hot_2v7
-     - 6.031 us
+     - 6.089 us
      - at most 10
      - met on the schematic, at ss_cold_3v6
    * - ramp10_release
      - ff_cold_3v6
-     - 5.715 us
+     - 5.691 us
      - at most 10
      - met on the schematic, at ss_cold_3v6
    * - ramp10_release
      - ss_rc_low
-     - 6.831 us
+     - 6.998 us
      - at most 10
      - met on the schematic, at ss_cold_3v6
    * - ramp10_release
      - ff_rc_high
-     - 6.205 us
+     - 6.187 us
      - at most 10
      - met on the schematic, at ss_cold_3v6
    * - enbl_ramp10
      - ss_cold_3v6
-     - 2.1 %
+     - 1.817 %
      - at most 10
      - met on the schematic, at ff_cold_3v6
    * - enbl_ramp10
      - ss_hot_2v7
-     - 1.5812 %
+     - 1.4624 %
      - at most 10
      - met on the schematic, at ff_cold_3v6
    * - enbl_ramp10
      - ff_hot_2v7
-     - 0.9901 %
+     - 1.112 %
      - at most 10
      - met on the schematic, at ff_cold_3v6
    * - enbl_ramp10
      - ff_cold_3v6 (worst)
-     - 4.6473 %
+     - 4.7789 %
      - at most 10
      - met on the schematic, at ff_cold_3v6
    * - enbl_ramp10
      - ss_rc_low
-     - 0.5306 %
+     - 0.2101 %
      - at most 10
      - met on the schematic, at ff_cold_3v6
    * - enbl_ramp10
      - ff_rc_high
-     - 3.9255 %
+     - 4.2694 %
      - at most 10
      - met on the schematic, at ff_cold_3v6
    * - startup_overshoot
      - ss_cold_3v6 (worst)
-     - 37.451 %
+     - 37.77 %
      - at most 5
      - missed on the schematic, at ss_cold_3v6
    * - startup_overshoot
      - ss_hot_2v7
-     - 2.092 %
+     - 2.057 %
      - at most 5
      - missed on the schematic, at ss_cold_3v6
    * - startup_overshoot
      - ff_hot_2v7
-     - 2.433 %
+     - 2.354 %
      - at most 5
      - missed on the schematic, at ss_cold_3v6
    * - startup_overshoot
      - ff_cold_3v6
-     - 28.327 %
+     - 28.15 %
      - at most 5
      - missed on the schematic, at ss_cold_3v6
    * - startup_overshoot
      - ss_rc_low
-     - 12.12 %
+     - 12.037 %
      - at most 5
      - missed on the schematic, at ss_cold_3v6
    * - startup_overshoot
      - ff_rc_high
-     - 3.838 %
+     - 3.594 %
      - at most 5
      - missed on the schematic, at ss_cold_3v6
    * - enbl_once
@@ -238,6 +228,66 @@ worst case of the row, which the last column names.
      - ff_rc_high
      - 1.0
      - at least 1, at most 1
+     - met on the schematic, at ss_cold_3v6
+   * - loop_pm
+     - ss_cold_3v6 (worst)
+     - 55.0102 deg
+     - at least 45
+     - met on the schematic, at ss_cold_3v6
+   * - loop_pm
+     - ss_hot_2v7
+     - 62.1598 deg
+     - at least 45
+     - met on the schematic, at ss_cold_3v6
+   * - loop_pm
+     - ff_hot_2v7
+     - 65.0336 deg
+     - at least 45
+     - met on the schematic, at ss_cold_3v6
+   * - loop_pm
+     - ff_cold_3v6
+     - 62.0376 deg
+     - at least 45
+     - met on the schematic, at ss_cold_3v6
+   * - loop_pm
+     - ss_rc_low
+     - 61.0869 deg
+     - at least 45
+     - met on the schematic, at ss_cold_3v6
+   * - loop_pm
+     - ff_rc_high
+     - 63.5212 deg
+     - at least 45
+     - met on the schematic, at ss_cold_3v6
+   * - loop_gm
+     - ss_cold_3v6 (worst)
+     - 12.47851 dB
+     - at least 10
+     - met on the schematic, at ss_cold_3v6
+   * - loop_gm
+     - ss_hot_2v7
+     - 14.08672 dB
+     - at least 10
+     - met on the schematic, at ss_cold_3v6
+   * - loop_gm
+     - ff_hot_2v7
+     - 15.22364 dB
+     - at least 10
+     - met on the schematic, at ss_cold_3v6
+   * - loop_gm
+     - ff_cold_3v6
+     - 14.45311 dB
+     - at least 10
+     - met on the schematic, at ss_cold_3v6
+   * - loop_gm
+     - ss_rc_low
+     - 14.8904 dB
+     - at least 10
+     - met on the schematic, at ss_cold_3v6
+   * - loop_gm
+     - ff_rc_high
+     - 14.02973 dB
+     - at least 10
      - met on the schematic, at ss_cold_3v6
    * - vddok_delay
      - ss_cold_3v6 (worst)
@@ -271,7 +321,7 @@ worst case of the row, which the last column names.
      - met on the schematic, at ss_cold_3v6
    * - vccok_fall
      - ss_cold_3v6
-     - 2.39142 V
+     - 2.39141 V
      - at least 2.208, at most 2.592
      - met on the schematic, at ff_cold_3v6
    * - vccok_fall
@@ -286,7 +336,7 @@ worst case of the row, which the last column names.
      - met on the schematic, at ff_cold_3v6
    * - vccok_fall
      - ff_cold_3v6 (worst)
-     - 2.38919 V
+     - 2.38921 V
      - at least 2.208, at most 2.592
      - met on the schematic, at ff_cold_3v6
    * - vccok_fall
@@ -296,37 +346,37 @@ worst case of the row, which the last column names.
      - met on the schematic, at ff_cold_3v6
    * - vccok_fall
      - ff_rc_high
-     - 2.39477 V
+     - 2.39473 V
      - at least 2.208, at most 2.592
      - met on the schematic, at ff_cold_3v6
    * - vccok_hysteresis
      - ss_cold_3v6
-     - 39.109 mV
+     - 39.117 mV
      - at least 25, at most 75
      - met on the schematic, at ff_cold_3v6
    * - vccok_hysteresis
      - ss_hot_2v7
-     - 48.029 mV
+     - 48.027 mV
      - at least 25, at most 75
      - met on the schematic, at ff_cold_3v6
    * - vccok_hysteresis
      - ff_hot_2v7
-     - 47.458 mV
+     - 47.462 mV
      - at least 25, at most 75
      - met on the schematic, at ff_cold_3v6
    * - vccok_hysteresis
      - ff_cold_3v6 (worst)
-     - 37.522 mV
+     - 37.503 mV
      - at least 25, at most 75
      - met on the schematic, at ff_cold_3v6
    * - vccok_hysteresis
      - ss_rc_low
-     - 37.816 mV
+     - 37.779 mV
      - at least 25, at most 75
      - met on the schematic, at ff_cold_3v6
    * - vccok_hysteresis
      - ff_rc_high
-     - 47.214 mV
+     - 47.258 mV
      - at least 25, at most 75
      - met on the schematic, at ff_cold_3v6
    * - vddok_hysteresis
@@ -351,17 +401,17 @@ worst case of the row, which the last column names.
      - met on the schematic, at ss_hot_2v7
    * - vddok_hysteresis
      - ss_rc_low
-     - 28.208 mV
+     - 28.207 mV
      - at least 15, at most 45
      - met on the schematic, at ss_hot_2v7
    * - vddok_hysteresis
      - ff_rc_high
-     - 33.69 mV
+     - 33.688 mV
      - at least 15, at most 45
      - met on the schematic, at ss_hot_2v7
    * - enbl_overdrive
      - ss_cold_3v6
-     - 8.06115 mV
+     - 8.05986 mV
      - at least 3
      - met on the schematic, at ff_cold_3v6
    * - enbl_overdrive
@@ -371,12 +421,12 @@ worst case of the row, which the last column names.
      - met on the schematic, at ff_cold_3v6
    * - enbl_overdrive
      - ff_hot_2v7
-     - 11.3992 mV
+     - 11.399 mV
      - at least 3
      - met on the schematic, at ff_cold_3v6
    * - enbl_overdrive
      - ff_cold_3v6 (worst)
-     - 6.8457 mV
+     - 6.84569 mV
      - at least 3
      - met on the schematic, at ff_cold_3v6
    * - enbl_overdrive

@@ -24,8 +24,11 @@ CONFIG = ROOT / "signoff" / "needle_guard.toml"
 OUT = ROOT / "doc" / "datasheet_table.rst"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 # "tt", "tt sample 7", or, for a row judged on a statistic of its samples, "tt, sigma of 30 samples";
-# a row with `at` adds its settings after the corner, "ss_cold vdd=3.6"
-WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)(?P<at>(?: [a-z_]+=[-+0-9.eE]+)*)(?: sample (?P<sample>[0-9]+)"
+# a row with `at` adds its settings after the corner, "ss_cold vdd=3.6", "ss_cold tmax=10n sample 3"
+# (a number, with a SPICE scale suffix where the setting is a parameter of the deck)
+WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)"
+                   r"(?P<at>(?: [a-z_]+=[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?(?:meg|[fpnumkgt])?)*)"
+                   r"(?: sample (?P<sample>[0-9]+)"
                    r"|, (?P<statistic>[a-z0-9/]+) of (?P<count>[0-9]+) samples)?$")
 
 

@@ -92,9 +92,9 @@ covers it. Rows named here are those of ``signoff/needle_guard.toml`` and its lo
      - Serious
      - The kick is level-sensitive: it acts whenever the bias current is absent, whatever VCC did
        before (bg_start); while VCC is under 1.3 to 1.8 V the bias line is tied to VCC, so a
-       restart gets the cold start's kick (FC6, FC7). In the CI run of commit 7ce279b the restarts
-       release in time at tt and ff_hot; at ss_cold they release 10.1 to 10.6 us after VCC crosses
-       2.7 V in 6 of 30 samples and up to 12.8 us in sample 12 (restart_mismatch), and 10.3 us in
+       restart gets the cold start's kick (FC6, FC7). In the CI run of commit 83fec10 the restarts
+       release in time at tt and ff_hot; at ss_cold they release 10.0 to 10.7 us after VCC crosses
+       2.7 V in 9 of 30 samples and up to 12.8 us in sample 12 (restart_mismatch), and 10.4 us in
        2 states of the sequence (function); open, signoff/pending.
      - function_tt, function, restart_mismatch
 
@@ -126,8 +126,8 @@ named in the README.
        X is held on a diode replica of the second stage at its running share until the mirror is
        charged, so OUT12 cannot ride up; LOOP_OK counts only after that hold; the tail boost ends on
        a latched, qualified LOOP_OK (bg_ota, bg_start, bg_core). On the 10 us ramp ENBL and RST_N now
-       rise once with no runt at every corner and sample; the overshoot is still 4.7 to 17.5% at the
-       three corners on the drawn core in the CI run of commit 7ce279b (open, signoff/pending).
+       rise once with no runt at every corner and sample; the overshoot is still 4.4 to 17.2% at the
+       three corners on the drawn core in the CI run of commit 83fec10 (open, signoff/pending).
      - startup_overshoot, startup_overshoot_mismatch, enbl_once, enbl_once_mismatch, rstn_once,
        rstn_once_mismatch, rstn_runt, rstn_runt_mismatch
    * - FC2
@@ -169,11 +169,12 @@ named in the README.
      - The pair runs deeper in weak inversion (4 x W 72 / L 4 a side, 1152 um2) with a 23:5 mirror:
        0.888 to 0.897, 0.875 to 0.880 and 0.864 to 0.865 of the drop at -40, 27 and 125 C over tt,
        ss and ff (a development sweep of enbl_cmp with an ideal core at the nine process and temperature points,
-       not committed). The gate takes LOOP_OK delayed by about 0.7 us, since
-       the end of the comparator's tail boost made DROP read high for about half a microsecond
-       (doc/failures.rst). In the CI run of commit 7ce279b: enbl_overdrive at least 5.5 mV in 90
-       samples; enbl_ramp10 at most 5.2% at the three corners and 9.8% in their 90 samples;
-       enbl_ramp1ms_mismatch no value in ss_cold samples 7, 12 and 13 (signoff/pending).
+       not committed). The gate takes LOOP_OK delayed (0.66 us at ff_hot, 0.92 us at tt, 1.41 us
+       at ss_cold), since the end of the comparator's tail boost makes DROP read high for about half
+       a microsecond and more, and at ss_cold the tap dips after LOOP_OK (doc/failures.rst). In the
+       CI run of commit 83fec10: enbl_overdrive at least 5.4 mV in 90 samples; enbl_ramp10 at most
+       3.8% at the three corners and 7.7% in their 90 samples, 8.4% at ss_cold at a 10 ns step;
+       enbl_ramp1ms_mismatch no value in ss_cold sample 12 (signoff/pending).
      - enbl_ramp1ms_mismatch, enbl_overdrive
    * - FC6
      - At ss_cold the restart from 1.0 V released 12.9 us after VCC crossed 2.7 V.
@@ -202,6 +203,11 @@ named in the README.
      - Serious
      - Boost from W/L 1/8 to 0.42/12 (1.1 to 4.5 uA).
      - enbl_ramp10_2v7_mismatch
+   * - FC10
+     - At ss_cold sample 25 ENBL rose on the delayed LOOP_OK in the tap's dip, 10.5% under final.
+     - Moderate
+     - The delay's inverter trips on one bias unit, not against a PMOS; gate 16 to 17.6 um2.
+     - enbl_ramp10_step10ns_mismatch
    * - DR13
      - An upper bound on the ENBL drop is crossed by an allowed 5% overshoot.
      - Serious
@@ -219,9 +225,9 @@ named in the README.
      - Serious
      - Measured: the bench enblq steps 20 nA into V06 once the monitor has settled and reads
        V06's loaded constant from its response (every load on the node, the string's real source
-       resistance); the delay's trip is that of FC7. In the CI run of commit 7ce279b ENBL_Q's
-       delay after ENBL is 3.73, 3.56 and 3.50 of those constants at tt, ss_cold and ff_hot; at ff,
-       125 C, 2.7 V it is 2.31 (signoff/pending, crossing_enblq_delay; open).
+       resistance); the delay's trip is that of FC7. In the CI run of commit 83fec10 ENBL_Q's
+       delay after ENBL is 3.72, 3.50 and 3.46 of those constants at tt, ss_cold and ff_hot; at ff,
+       125 C, 2.7 V it is 2.39 (signoff/pending, crossing_enblq_delay; open).
      - enblq_delay (own row, at least 3, every corner); function_tt, function (VCC off-on with
        VDD at 1.45 V)
    * - DR16

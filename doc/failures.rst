@@ -637,6 +637,61 @@ ENBL early after LOOP_OK at ff, 125 C, 2.7 V
    tap is in the dip after the boost's end (drop at 0.63 of its regulated value), and the same
    run with the boost device's drain drawn as for a W = 1 device read 10.5%.
 
+ENBL in the tap's dip at ss_cold
+   Symptom: at ss_cold sample 25 ENBL rose with the tap 10.52% under final on the 10 us ramp at a
+   10 ns largest step, every other sample at most 5.46% (``signoff sim signoff/needle_guard.toml
+   ramp10 --corner ss_cold --at tmax=10n --samples 30``, 2026-12-27, drawn core; row
+   enbl_ramp10_step10ns_mismatch); ramp10's own 50 ns step read 9.80% (CI run of commit
+   c61f32c). Cause, from a copy of that run with enbl_cmp's nodes saved: LOOP_OK rose 3.56 us
+   after VCC reached 2.7 V, the tap fell from 4.6% over to 15.8% under final in the next
+   microsecond, and ENBL rose on the delayed LOOP_OK 1.0 us after LOOP_OK, while the mirror's
+   diode node, charged by the tail boost, held DROP high (the drop was at 0.64 of its final value).
+   The sample's bias line sits 17 mV further from VCC than nominal, so its delay chain is about 20%
+   faster (1.0 against 1.28 us), and its dip is the deepest of the 30 (next 7.6% under final,
+   sample 14). With the 1/8 boost the same sample's dip reached 12.8% under and the tap was back
+   within 3% at the delayed LOOP_OK. Attempts, in copies of signoff's run folders with enbl_cmp
+   replaced, 10 ns step, 2026-12-27:
+
+   - Extra diode units on the mirror's diode node while the boost is on (W/L 4, 8 and 16 times the
+     23 units', switched by LOOP_OK): XD then stays at its running level, but X sits at its clamp
+     during the boost and ENBL came 4.3 us after LOOP_OK in sample 25 (release 10.10 to 10.20 us).
+   - The same with output units to match on X, switched off break-before-make: the comparator
+     reads the dip (X at its clamp while the drop is under the trip), but once the drop is back
+     over the trip X's fall from the clamp and YL's rise take 2.5 us: sample 25 0.22 to 0.79%
+     with its release at 10.14 to 10.37 us, ss_cold sample 4 released at 12.60 us.
+   - The 1/8 boost with those units (8 times): sample 25 0.13%, release 7.01 us, but the
+     overshoot at ff_hot 7.33% nominal (4.98%) and 12.73% in ff_hot sample 25 (8.56%).
+   - Boosts of W/L 0.42/10 and 0.42/8 alone: sample 25 9.52 and 8.11%, but ff, 125 C, 2.7 V
+     sample 12 7.91 and 12.03% (0.34%), and ff_hot's nominal overshoot 5.21 and 5.54% (4.98%).
+   - LDB's inverter on one bias unit alone (a 0.42/4 NMOS, gate unchanged): sample 25 9.57%; with
+     a 1/1 NMOS the trip fell to 0.99 V and sample 25 read 12.57%.
+
+   Fix: LDB's inverter has one bias unit as its load in place of a weak PMOS on LD, and a 0.42/4
+   NMOS, so LD trips where that NMOS sinks one unit, 1.15 V at ss_cold and 1.18 V there with VCC at
+   3.6 V (the PMOS made it 1.04 and 1.16 V), and the delay's gate grows from 16 to 17.6 um2; a
+   PMOS on LOOP_OK holds LDB high while LOOP_OK is low. The delay is 1.13 us in sample 25, 1.41
+   us nominal at ss_cold and 1.17 us there at 3.6 V (1.19). ramp10 at 10 ns over the 30 ss_cold
+   samples: at most 8.38% (sample 25), next 4.77%; ramp10 at 50 ns, 30 samples each: at most
+   5.30% at tt, 7.66% at ss_cold, 4.80% at ff_hot and 4.41% at ff, 125 C, 2.7 V, ENBL and RST_N
+   once in every run. The cost is at ss_cold: the release there moves from 8.85 to 8.99 us
+   (10 ns), the restarts of samples 13, 20 and 21 now release 10.02 to 10.07 us after the
+   crossing (9.70 to 9.90 us), so restart_mismatch misses in 10 samples against 7 (still 3 wrong
+   states at sample 12), and the sequence's two late ramps release at 10.42 and 10.39 us (10.26
+   and 10.25; ``signoff sim ... restart --corner ss_cold --samples 30`` and ``... sequence
+   --corner ss_cold``).
+
+ENBL twice on the 1 ms ramp at ss_cold
+   Symptom: in the CI run of commit 83fec10 ENBL rose twice on the 1 ms ramp in ss_cold samples 4
+   and 9: at VCC 1.90 V, falling 10 and 23 us later and rising again at 1.93 and 1.99 V, with the
+   tap within 1% of final at each rise; RST_N rose once, at 2.41 V. In the CI run of commit
+   c61f32c, before the change above, every ss_cold sample that gave a value had one rise. Cause,
+   partly found: a rerun of sample 4 with enbl_cmp's nodes saved (copy of that CI run's folder,
+   2026-12-28) shows LOOP_OK and the delayed LOOP_OK high throughout, and DROP falling and rising
+   again as X moves between 0.6 and 0.8 V, around the second stage's trip (DROP fell with X at
+   0.80 V and rose with it at 0.75 V), as VCC passes 1.9 to 2.0 V; why X stayed clear of the trip
+   there before the change was not examined. Open; no row counts
+   ENBL's rises on the 1 ms ramp, and the datasheet states them.
+
 Benches
 -------
 
@@ -851,7 +906,10 @@ Kit resistor model overflow voids two runs
    error (``signoff run signoff/bg_ota.toml -j 2``). The schematic shows the same in bg_res at
    ss_cold sample 79. Cause: the res_xhigh_po body's voltage term overflows during the operating
    point's first iterations. Fix: open. In the CI run of commit 50b91cf it voided ss_cold samples
-   17, 25 and 27, each of which printed its offset.
+   17, 25 and 27, each of which printed its offset. The loop bench at the crossing ff, -40 C,
+   3.6 V stopped on the same overflow in its operating point (make crossings, commit 7ce279b);
+   in the crossings run of commit 83fec10, which changes only enbl_cmp's delayed LOOP_OK, it
+   converged and gave 62.0 degrees and 14.5 dB. The overflow itself is not mended.
 
 Reset logic
 -----------

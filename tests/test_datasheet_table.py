@@ -173,3 +173,28 @@ def test_at_setting_on_a_row_without_at_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\nrelease_vdd_up,ss_cold vdd=,9.7,us,schematic\n")
     with pytest.raises(datasheet_table.TableError, match="unknown case"):
         datasheet_table.read_values(path, rows, corners)
+
+
+def test_at_setting_with_scale_suffix_on_sampled_row(tmp_path):
+    corners, locked, own = datasheet_table.load_rows()
+    rows = {row["name"]: row for row in locked + own}
+    assert rows["enbl_ramp10_step10ns_mismatch"]["at"] == {"tmax": ["10n"]}
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "enbl_ramp10_step10ns_mismatch,ss_cold tmax=10n sample 2,4.0,%,schematic\n"
+                    "enbl_ramp10_step10ns_mismatch,ss_cold tmax=10n sample 1,8.0,%,schematic\n")
+    values = datasheet_table.read_values(path, rows, corners)
+    entries = sorted(values["enbl_ramp10_step10ns_mismatch"], key=lambda entry: entry[1])
+    assert [(entry[0], entry[1], entry[2]) for entry in entries] == [
+        ("ss_cold tmax=10n", 1, 8.0), ("ss_cold tmax=10n", 2, 4.0)]
+
+
+def test_at_setting_with_a_suffix_and_no_number_fails(tmp_path):
+    corners, locked, own = datasheet_table.load_rows()
+    rows = {row["name"]: row for row in locked + own}
+    path = tmp_path / "values.csv"
+    for where in ("ss_cold tmax=n sample 1", "ss_cold tmax=10x sample 1", "ss_cold tmax=10n"):
+        path.write_text("row,where,value,unit,netlist\n"
+                        f"enbl_ramp10_step10ns_mismatch,{where},4.0,%,schematic\n")
+        with pytest.raises(datasheet_table.TableError):
+            datasheet_table.read_values(path, rows, corners)

@@ -68,7 +68,7 @@ three VCC-domain outputs low.
 
 ## Results
 
-The figures come from the CI run of commit 7ce279b (`.ci/run`, that is `make test`, on a clean clone
+The figures come from the CI run of commit 83fec10 (`.ci/run`, that is `make test`, on a clean clone
 with an empty HOME, 2026-12-27), copied from its `build/signoff/needle_guard/spec/table.md`, with
 the ramp of the two hysteresis rows added. Every bench gives res_xhigh_po the kit's body
 temperature coefficient, which ngspice drops (`bench/res_tc.py`), and every whole-monitor bench
@@ -86,57 +86,58 @@ are the reset logic's, run once.
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
 | tap | at least 1.128, at most 1.272 | 1.1993 | V | ss_cold | met on the schematic |
-| tap_mismatch | at least 1.128, at most 1.272 | 1.1571 | V | ff_hot sample 25 | met on the schematic |
-| tempco_box | at most 1.2 | 0.1751 | % | tt | met on the schematic |
-| drift | at most 40 | 10.61 | ppm/C | tt | met on the schematic (stretch) |
-| iq | at most 30 | 18.084 | uA | tt | met on the schematic |
-| ramp10_settle | at most 10 | 8.989 | us | ss_cold | met on the schematic |
-| ramp10_release | at most 10 | 8.911 | us | ss_cold | met on the schematic |
+| tap_mismatch | at least 1.128, at most 1.272 | 1.1568 | V | ff_hot sample 25 | met on the schematic |
+| tempco_box | at most 1.2 | 0.1755 | % | tt | met on the schematic |
+| drift | at most 40 | 10.636 | ppm/C | tt | met on the schematic (stretch) |
+| iq | at most 30 | 18.345 | uA | tt | met on the schematic |
+| ramp10_settle | at most 10 | 6.895 | us | tt | met on the schematic |
+| ramp10_release | at most 10 | 9.018 | us | ss_cold | met on the schematic |
 | ramp1ms_settle | at most 10 | 0 | us | tt | met on the schematic |
 | ramp1ms_release | at most 10 | 0 | us | tt | met on the schematic |
-| enbl_ramp10 | at most 10 | 5.2362 | % | ff_hot | met on the schematic |
-| enbl_ramp10_mismatch | at most 10 | 9.7986 | % | ss_cold sample 25 | met on the schematic |
-| enbl_ramp1ms | at most 10 | 5.6169 | % | tt | met on the schematic |
+| enbl_ramp10 | at most 10 | 3.7669 | % | ff_hot | met on the schematic |
+| enbl_ramp10_mismatch | at most 10 | 7.6593 | % | ss_cold sample 25 | met on the schematic |
+| enbl_ramp1ms | at most 10 | 4.7945 | % | tt | met on the schematic |
 | enbl_ramp1ms_mismatch | at most 10 |  | % |  | not measured, pending |
 | startup | at most 10 |  | us |  | not measured, pending |
-| vddok_fall | at least 1.38, at most 1.62 | 1.4751 | V | ss_cold | met on the schematic |
-| vddok_fall_mismatch | at least 1.38, at most 1.62 | 1.4354 | V | ff_hot sample 25 | met on the schematic |
+| vddok_fall | at least 1.38, at most 1.62 | 1.4753 | V | ss_cold | met on the schematic |
+| vddok_fall_mismatch | at least 1.38, at most 1.62 | 1.4355 | V | ff_hot sample 25 | met on the schematic |
 | vddok_delay | at most 2 | 1.239 | us | ss_cold | met on the schematic |
-| glitch | at most 30 | 88.74 | mV | tt | missed on the schematic (stretch) |
+| glitch | at most 30 | 88.902 | mV | tt | missed on the schematic (stretch) |
 | function_tt | at most 0 | 0 |  | tt | met on the schematic |
 | function | at most 0 | 2 |  | ss_cold | missed on the schematic, pending |
-| loop_pm | at least 45 | 58.951 | deg | tt | met on the schematic |
-| loop_gm | at least 10 | 13.564 | dB | tt | met on the schematic |
+| loop_pm | at least 45 | 58.966 | deg | tt | met on the schematic |
+| loop_gm | at least 10 | 13.563 | dB | tt | met on the schematic |
 | model_tap | at most 5 | 1.5632 | mV | tt | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | met |
 | flow_setup | at least 0 | 19.984 | ns | tt | met |
 | flow_hold | at least 0 | 0.1144 | ns | tt | met |
 | flow_drc | at most 0 | 0 |  | tt | met |
 | ota_offset_sigma | at most 0.5 | 0.50842 | mV | tt, sigma of 30 samples | missed on the schematic, pending |
-| enbl_overdrive | at least 3 | 5.545 | mV | ff_hot sample 25 | met on the schematic |
+| enbl_overdrive | at least 3 | 5.391 | mV | ff_hot sample 25 | met on the schematic |
 | assist_leakage | at most 5 | 0.046476 | nA | ff_hot | met on the schematic |
 | restart_mismatch | at most 0 | 3 |  | ss_cold sample 12 | missed on the schematic, pending |
-| enblq_delay | at least 3 | 3.503 |  | ff_hot | met on the schematic |
-| release_vdd_up | at most 10 | 9.697 | us | ss_cold vdd=3.6 | met on the schematic |
-| enbl_ramp10_2v7_mismatch | at most 10 | 4.331 | % | ff_hot vdd=2.7 sample 18 | met on the schematic |
-| startup_overshoot | at most 5 | 17.52 | % | ss_cold | missed on the schematic, pending |
-| startup_overshoot_mismatch | at most 5 | 23.278 | % | ss_cold sample 30 | missed on the schematic, pending |
+| enblq_delay | at least 3 | 3.456 |  | ff_hot | met on the schematic |
+| release_vdd_up | at most 10 | 9.572 | us | ss_cold vdd=3.6 | met on the schematic |
+| enbl_ramp10_2v7_mismatch | at most 10 | 4.4123 | % | ff_hot vdd=2.7 sample 18 | met on the schematic |
+| enbl_ramp10_step10ns_mismatch | at most 10 | 8.3773 | % | ss_cold tmax=10n sample 25 | met on the schematic |
+| startup_overshoot | at most 5 | 17.247 | % | ss_cold | missed on the schematic, pending |
+| startup_overshoot_mismatch | at most 5 | 23.15 | % | ss_cold sample 30 | missed on the schematic, pending |
 | enbl_once | at least 1, at most 1 | 1 |  | tt | met on the schematic |
 | enbl_once_mismatch | at least 1, at most 1 | 1 |  | tt sample 1 | met on the schematic |
 | rstn_once | at least 1, at most 1 | 1 |  | tt | met on the schematic |
 | rstn_once_mismatch | at least 1, at most 1 | 1 |  | tt sample 1 | met on the schematic |
 | rstn_runt | at most 10 | 0.02 | % | ff_hot | met on the schematic |
-| rstn_runt_mismatch | at most 10 | 0.03 | % | ff_hot sample 25 | met on the schematic |
-| line_2v7 | at most 0.5 | 0.0246 | % | tt | met on the schematic |
+| rstn_runt_mismatch | at most 10 | 0.03 | % | ff_hot sample 3 | met on the schematic |
+| line_2v7 | at most 0.5 | 0.0247 | % | tt | met on the schematic |
 | line_2v7_mismatch | at most 0.5 |  | % |  | not measured, pending |
 | vccok_fall | at least 2.208, at most 2.592 | 2.3914 | V | ss_cold | met on the schematic |
-| vccok_hysteresis (2 mV/us ramp, comparator delay included) | at least 25, at most 75 | 39.114 | mV | ss_cold | met on the schematic |
-| vddok_hysteresis (2 mV/us ramp, comparator delay included) | at least 15, at most 45 | 32.627 | mV | ff_hot | met on the schematic |
+| vccok_hysteresis (2 mV/us ramp, comparator delay included) | at least 25, at most 75 | 39.088 | mV | ss_cold | met on the schematic |
+| vddok_hysteresis (2 mV/us ramp, comparator delay included) | at least 15, at most 45 | 32.63 | mV | ff_hot | met on the schematic |
 
-In that run enbl_ramp1ms_mismatch, startup and line_2v7_mismatch have no figure: three ss_cold
-samples of the 1 ms ramp give no value. In sample 12 LOOP_OK never rises (the bias generator's
-mismatch), in sample 7 the solver ends the run in the kit resistor's false solution (V12 at
--1.03 V), and sample 13's run did not end within signoff's 30 minutes. restart_mismatch has a
+In that run enbl_ramp1ms_mismatch, startup and line_2v7_mismatch have no figure: ss_cold sample 12
+of the 1 ms ramp gives no value, as LOOP_OK never rises there (the bias generator's mismatch). Samples
+7 and 13, which gave no value in the CI run of commit 7ce279b (the kit resistor's false solution, and
+a run that did not end within signoff's 30 minutes), ran to the end in this one. restart_mismatch has a
 figure in every sample; its wrong states are those listed in `signoff/pending`.
 
 The model's sigmas against the 30-sample runs of the CI run above and against one 200-sample run of
@@ -145,12 +146,12 @@ to 2026-12-26 00:01, 10,781 CPU seconds), which was made before the benches gave
 body temperature coefficient and started from the state in use, and before the core's resistors were
 re-centred, and has not been repeated:
 
-| sigma | model | 30 samples (CI, 7ce279b) | 200 samples (make mc, 2294534) |
+| sigma | model | 30 samples (CI, 83fec10) | 200 samples (make mc, 2294534) |
 |---|---|---|---|
-| V12, ss_cold | 5.52 mV | 6.37 mV | 6.31 mV |
-| V12, ff_hot | 5.39 mV | 10.7 mV (sample 25 at 1.1571 V) | 9.12 mV |
-| VDD_OK falling, ss_cold | 7.40 mV | 8.34 mV | 8.35 mV |
-| VDD_OK falling, ff_hot | 7.14 mV | 13.4 mV (sample 25 at 1.4354 V) | 11.7 mV |
+| V12, ss_cold | 5.52 mV | 6.49 mV | 6.31 mV |
+| V12, ff_hot | 5.39 mV | 10.7 mV (sample 25 at 1.1568 V) | 9.12 mV |
+| VDD_OK falling, ss_cold | 7.40 mV | 8.46 mV | 8.35 mV |
+| VDD_OK falling, ff_hot | 7.14 mV | 13.4 mV (sample 25 at 1.4355 V) | 11.7 mV |
 
 The model's figures and its jitter estimate (3.5 ns on the 10 us ramp, 256 ns on the 1 ms ramp at
 tt), from runs whose block runs carry the resistor's temperature coefficient, are in the datasheet,
@@ -172,11 +173,11 @@ The bg_res configuration also holds the layout fault `tests/faults/bg_res_link_o
 ![Power-up on a 10 us VCC ramp at the three corners](doc/plots/powerup_corners.png)
 
 The power-up plot is the output of the runs of `make plots` (ramp10 at tt, ss_cold and ff_hot from VDD
-up and VCC at 0 V, drawn core) on the netlists of commit 7ce279b, 2026-12-27: ENBL and RST_N each rise
-once, RST_N 6.7, 8.9 and 5.1 us after VCC crosses 2.7 V, and the tap overshoots 4.7 to 17.5%, which is still
-open (doc/failures.rst). `make` alone writes the tt panel to
+up and VCC at 0 V, drawn core) on the netlists of commit 83fec10, 2026-12-27: ENBL and RST_N each rise
+once, RST_N 6.76, 9.02 and 5.15 us after VCC crosses 2.7 V at tt, ss_cold and ff_hot, and the tap
+overshoots 4.4 to 17.2%, which is still open (doc/failures.rst). `make` alone writes the tt panel to
 build/powerup.png. The corner crossings are in `doc/crossings.rst` (make crossings on the netlists of
-commit 7ce279b, 2026-12-27), the design review's table in
+commit 83fec10, 2026-12-27), the design review's table in
 `doc/design_review.rst`, the datasheet in `doc/datasheet.rst`, and the layouts in `doc/plots/`.
 
 ![bg_pnp](doc/plots/bg_pnp.png) ![bg_start](doc/plots/bg_start.png)
@@ -204,58 +205,57 @@ configuration in `signoff/` (the whole monitor, then each drawn cell), and last 
 CI's simulation is counted in units of one ramp10 run at tt timed in the same CI run, so that
 machines of different speed compare. A run's time is from its command file
 to its log's last write in its run folder; each run is one ngspice thread, and signoff runs one a
-core, so that is the simulator's CPU time. The account of the CI run of commit 7ce279b (`.ci/run` on
-a clean clone with an empty HOME, 8 cores, this machine, 2026-12-27): the unit was 19.1 s; `make`
-and `make test` took 40 minutes of wall time and 302 CPU minutes in all (bash's `time`). The table
-is `doc/ci_account.py` of the next commit run on that build: the CI run's own account counted
-ramp1ms's ss_cold sample 13, which signoff stopped at its 30-minute limit, at the 1 s its log took
-to its last write, and gave 846 units; a deck's run whose log lacks ngspice's closing line is now
-counted at the limit.
+core, so that is the simulator's CPU time. The account of the CI run of commit 83fec10 (`.ci/run` on
+a clean clone with an empty HOME, 8 cores, this machine, 2026-12-27): the unit was 41.2 s, against
+19.1 s in the CI run of commit 7ce279b on the machine of that session; `make` and `make test` took 78
+minutes of wall time and 572 CPU minutes in all (bash's `time`). For its first eleven minutes a `make
+crossings` run with 4 jobs and one enblq run shared the 8 cores with it; the unit's run (22:44:17 to
+22:44:58 UTC) fell in that time, so this run's units may read low.
 
 | configuration | bench | runs | seconds | units | longest run, units |
 |---|---|---|---|---|---|
-| needle_guard | restart | 90 | 7134 | 374.3 | 6.04 (ss_cold_sample_25) |
-| needle_guard | ramp1ms | 93 | 4870 | 255.5 | 94.45 (ss_cold_sample_13) |
-| needle_guard | ramp10 | 125 | 2164 | 113.5 | 1.28 (ff_hot_vdd_2.7_sample_30) |
-| needle_guard | vddok_ramp | 93 | 1228 | 64.5 | 1.02 (ss_cold_sample_3) |
-| needle_guard | sequence | 3 | 868 | 45.5 | 16.70 (ss_cold) |
-| needle_guard | enbl_od | 90 | 664 | 34.8 | 0.52 (ss_cold_sample_26) |
-| needle_guard | vccok | 3 | 141 | 7.4 | 2.68 (tt) |
-| bg_ota | ota_alone | 90 | 117 | 6.1 | 0.13 (tt_sample_11) |
-| needle_guard | tempco | 1 | 99 | 5.2 | 5.19 (tt) |
-| needle_guard | ota_offset | 30 | 80 | 4.2 | 0.17 (tt_sample_27) |
-| needle_guard | flow | 1 | 67 | 3.5 | 3.54 (tt) |
-| needle_guard | enblq | 3 | 63 | 3.3 | 1.18 (ss_cold) |
-| needle_guard | glitch | 3 | 59 | 3.1 | 1.05 (tt) |
-| needle_guard | vddok_step | 3 | 56 | 3.0 | 1.21 (ss_cold) |
-| needle_guard, fault bg_res_trim_length | ramp10 | 3 | 55 | 2.9 | 1.09 (ss_cold) |
-| bg_res | res_ratio | 90 | 47 | 2.5 | 0.06 (tt_sample_14) |
-| powerup | ramp10 | 3 | 45 | 2.4 | 0.85 (tt) |
-| needle_guard | model | 1 | 40 | 2.1 | 2.09 (tt) |
-| needle_guard, fault vdd_cmp_wrong_tap | vddok_ramp | 3 | 40 | 2.1 | 0.75 (ss_cold) |
-| needle_guard, fault release_one_flop_sync | logic | 1 | 22 | 1.1 | 1.14 (tt) |
-| needle_guard | loop | 3 | 22 | 1.1 | 0.56 (ss_cold) |
-| needle_guard | logic | 1 | 21 | 1.1 | 1.11 (tt) |
-| needle_guard | iq | 1 | 13 | 0.7 | 0.71 (tt) |
-| needle_guard | start_leak | 1 | 12 | 0.6 | 0.63 (ff_hot) |
+| needle_guard | restart | 90 | 13434 | 325.7 | 4.69 (ss_cold_sample_29) |
+| needle_guard | ramp10 | 155 | 8275 | 200.6 | 2.96 (ss_cold_tmax_10n_sample_28) |
+| needle_guard | ramp1ms | 93 | 5970 | 144.8 | 7.00 (ff_hot_sample_5) |
+| needle_guard | vddok_ramp | 93 | 2365 | 57.4 | 0.87 (ss_cold_sample_10) |
+| needle_guard | sequence | 3 | 1864 | 45.2 | 16.24 (ss_cold) |
+| needle_guard | enbl_od | 90 | 1491 | 36.1 | 0.57 (ss_cold_sample_3) |
+| needle_guard | vccok | 3 | 264 | 6.4 | 2.43 (tt) |
+| bg_ota | ota_alone | 90 | 228 | 5.5 | 0.12 (ss_cold_sample_22) |
+| needle_guard | tempco | 1 | 173 | 4.2 | 4.20 (tt) |
+| needle_guard | ota_offset | 30 | 165 | 4.0 | 0.18 (tt_sample_30) |
+| needle_guard | flow | 1 | 139 | 3.4 | 3.37 (tt) |
+| needle_guard | vddok_step | 3 | 135 | 3.3 | 1.29 (ss_cold) |
+| needle_guard | glitch | 3 | 112 | 2.7 | 0.98 (ss_cold) |
+| needle_guard, fault bg_res_trim_length | ramp10 | 3 | 103 | 2.5 | 0.92 (ss_cold) |
+| needle_guard | enblq | 3 | 91 | 2.2 | 0.81 (ss_cold) |
+| bg_res | res_ratio | 90 | 83 | 2.0 | 0.04 (tt_sample_8) |
+| needle_guard, fault vdd_cmp_wrong_tap | vddok_ramp | 3 | 82 | 2.0 | 0.76 (ss_cold) |
+| needle_guard | model | 1 | 75 | 1.8 | 1.83 (tt) |
+| powerup | ramp10 | 3 | 69 | 1.7 | 0.57 (tt_vdd_2.7) |
+| needle_guard, fault release_one_flop_sync | logic | 1 | 55 | 1.3 | 1.32 (tt) |
+| needle_guard | logic | 1 | 52 | 1.3 | 1.26 (tt) |
+| needle_guard | loop | 3 | 45 | 1.1 | 0.49 (ss_cold) |
+| needle_guard | start_leak | 1 | 23 | 0.6 | 0.57 (ff_hot) |
+| needle_guard | iq | 1 | 21 | 0.5 | 0.51 (tt) |
 | bg_start | start_alone | 3 | 1 | 0.0 | 0.02 (tt) |
-| bg_pnp | pnp_dvbe | 3 | 1 | 0.0 | 0.01 (ss_cold) |
-unit: 19.1 s
-longest run: 94.45 units (needle_guard ramp1ms ss_cold_sample_13)
-stopped at the limit: needle_guard ramp1ms ss_cold_sample_13, counted at 30 minutes
-total: 941 units
+| bg_pnp | pnp_dvbe | 3 | 1 | 0.0 | 0.01 (tt) |
+unit: 41.2 s
+longest run: 16.24 units (needle_guard sequence ss_cold)
+total: 856 units
 
-Neither of the budget's two figures is met (signoff/pending, ci_time): the total is 941 units
-against 300, and the longest run, ramp1ms at ss_cold sample 13, stopped at 30 minutes, is 94 units
-against 16; the next, the sequence at ss_cold, is 16.7 units. restart keeps
+Neither of the budget's two figures is met (signoff/pending, ci_time): the total is 856 units
+against 300, and the longest run, the sequence at ss_cold, is 16.2 units against 16. restart keeps
 `.option trtol=1`, without which one ss_cold sample fell into the kit resistor's false solution and
-five changed their wrong states (doc/failures.rst), and costs 374 units over its 90 runs; ramp1ms
-(256 units, 161 without sample 13) stays at its 0.5 us step, since no cheaper deck held its figures
-within 1% of their windows, its own step not being converged either (ramp1ms_time_step). ramp10 is
-the unit itself; its 30 runs at ff, 125 C, 2.7 V (enbl_ramp10_2v7_mismatch) take 31 units. The
-sequence's clock is a sine with no breakpoints and its steps grow where nothing moves; a pacer keeps
-them short where the VCC-absent clamp lets go, which costs it about 30% more rows than at commit
-3d900d7. enbl_od runs at `trtol=1` (35 units), against 20 units without it in the CI run of commit b9ef16f.
+five changed their wrong states (doc/failures.rst), and costs 326 units over its 90 runs; ramp1ms
+(145 units; every run ended, the longest 7.0 units) stays at its 0.5 us step, since no cheaper deck
+held its figures within 1% of their windows, its own step not being converged either
+(ramp1ms_time_step). ramp10 is the unit itself; its 30 runs at a 10 ns step at ss_cold
+(enbl_ramp10_step10ns_mismatch) take 78 units, up to 2.96 units a run, and its 30 runs at ff,
+125 C, 2.7 V (enbl_ramp10_2v7_mismatch) 20. The sequence's clock is a sine with no breakpoints
+and its steps grow where nothing moves; a pacer keeps them short where the VCC-absent clamp lets go,
+which costs it about 30% more rows than at commit 3d900d7. enbl_od runs at `trtol=1` (36 units),
+against 20 units without it in the CI run of commit b9ef16f.
 
 `make crossings` runs each block's shortest bench at the corner crossings (outside CI) and writes
 `doc/crossings.rst`; `make layout` writes `build/gds/CELL.gds` for the four drawn cells.
