@@ -544,5 +544,5 @@ Every row below is missed in the CI run of commit 83fec10 (2026-12-27) and liste
   of commit 83fec10) show overshoot of up to 37.8% at ss, -40 C, 3.6 V and assist leakage of 107
   to 284 nA read early in the bench's window; ENBL_Q's delay is 2.39 constants of V06 at ff,
   125 C, 2.7 V, against 3; the 10 us ramp's 50 ns time step moves the ENBL error by 5.6% when
-  halved; CI's account is 856 units against 300 (signoff/pending, ci_time).
+  halved; CI's account is 1274 units against 300 (signoff/pending, ci_time).
 - All offsets and accuracies are before trim; the trim of R3 is later work.

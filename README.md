@@ -205,56 +205,55 @@ configuration in `signoff/` (the whole monitor, then each drawn cell), and last 
 CI's simulation is counted in units of one ramp10 run at tt timed in the same CI run, so that
 machines of different speed compare. A run's time is from its command file
 to its log's last write in its run folder; each run is one ngspice thread, and signoff runs one a
-core, so that is the simulator's CPU time. The account of the CI run of commit 83fec10 (`.ci/run` on
-a clean clone with an empty HOME, 8 cores, this machine, 2026-12-27): the unit was 41.2 s, against
-19.1 s in the CI run of commit 7ce279b on the machine of that session; `make` and `make test` took 78
-minutes of wall time and 572 CPU minutes in all (bash's `time`). For its first eleven minutes a `make
-crossings` run with 4 jobs and one enblq run shared the 8 cores with it; the unit's run (22:44:17 to
-22:44:58 UTC) fell in that time, so this run's units may read low.
+core, so that is the simulator's CPU time. The account of the CI run of commit bd88f62 (`.ci/run` on
+a clean clone with an empty HOME, 8 cores, this machine, 2026-12-28, nothing else running): the unit
+was 27.4 s; `make` and `make test` took 77 minutes of wall time and 586 CPU minutes in all (bash's
+`time`). The CI run of commit 83fec10 on the same machine gave 856 units, but its unit's run shared
+the cores with a `make crossings` run (unit 41.2 s), so it read low.
 
 | configuration | bench | runs | seconds | units | longest run, units |
 |---|---|---|---|---|---|
-| needle_guard | restart | 90 | 13434 | 325.7 | 4.69 (ss_cold_sample_29) |
-| needle_guard | ramp10 | 155 | 8275 | 200.6 | 2.96 (ss_cold_tmax_10n_sample_28) |
-| needle_guard | ramp1ms | 93 | 5970 | 144.8 | 7.00 (ff_hot_sample_5) |
-| needle_guard | vddok_ramp | 93 | 2365 | 57.4 | 0.87 (ss_cold_sample_10) |
-| needle_guard | sequence | 3 | 1864 | 45.2 | 16.24 (ss_cold) |
-| needle_guard | enbl_od | 90 | 1491 | 36.1 | 0.57 (ss_cold_sample_3) |
-| needle_guard | vccok | 3 | 264 | 6.4 | 2.43 (tt) |
-| bg_ota | ota_alone | 90 | 228 | 5.5 | 0.12 (ss_cold_sample_22) |
-| needle_guard | tempco | 1 | 173 | 4.2 | 4.20 (tt) |
-| needle_guard | ota_offset | 30 | 165 | 4.0 | 0.18 (tt_sample_30) |
-| needle_guard | flow | 1 | 139 | 3.4 | 3.37 (tt) |
-| needle_guard | vddok_step | 3 | 135 | 3.3 | 1.29 (ss_cold) |
-| needle_guard | glitch | 3 | 112 | 2.7 | 0.98 (ss_cold) |
-| needle_guard, fault bg_res_trim_length | ramp10 | 3 | 103 | 2.5 | 0.92 (ss_cold) |
-| needle_guard | enblq | 3 | 91 | 2.2 | 0.81 (ss_cold) |
-| bg_res | res_ratio | 90 | 83 | 2.0 | 0.04 (tt_sample_8) |
-| needle_guard, fault vdd_cmp_wrong_tap | vddok_ramp | 3 | 82 | 2.0 | 0.76 (ss_cold) |
-| needle_guard | model | 1 | 75 | 1.8 | 1.83 (tt) |
-| powerup | ramp10 | 3 | 69 | 1.7 | 0.57 (tt_vdd_2.7) |
-| needle_guard, fault release_one_flop_sync | logic | 1 | 55 | 1.3 | 1.32 (tt) |
-| needle_guard | logic | 1 | 52 | 1.3 | 1.26 (tt) |
-| needle_guard | loop | 3 | 45 | 1.1 | 0.49 (ss_cold) |
-| needle_guard | start_leak | 1 | 23 | 0.6 | 0.57 (ff_hot) |
-| needle_guard | iq | 1 | 21 | 0.5 | 0.51 (tt) |
-| bg_start | start_alone | 3 | 1 | 0.0 | 0.02 (tt) |
-| bg_pnp | pnp_dvbe | 3 | 1 | 0.0 | 0.01 (tt) |
-unit: 41.2 s
-longest run: 16.24 units (needle_guard sequence ss_cold)
-total: 856 units
+| needle_guard | restart | 90 | 14143 | 515.5 | 7.21 (ss_cold_sample_13) |
+| needle_guard | ramp10 | 155 | 7011 | 255.6 | 4.22 (ss_cold_tmax_10n_sample_2) |
+| needle_guard | ramp1ms | 93 | 6096 | 222.2 | 11.38 (ff_hot_sample_5) |
+| needle_guard | vddok_ramp | 93 | 2409 | 87.8 | 1.28 (ss_cold_sample_21) |
+| needle_guard | sequence | 3 | 1833 | 66.8 | 23.94 (ss_cold) |
+| needle_guard | enbl_od | 90 | 1568 | 57.2 | 0.85 (tt_sample_1) |
+| needle_guard | vccok | 3 | 221 | 8.0 | 2.99 (ss_cold) |
+| bg_ota | ota_alone | 90 | 212 | 7.7 | 0.18 (tt_sample_29) |
+| needle_guard | ota_offset | 30 | 184 | 6.7 | 0.30 (tt_sample_24) |
+| needle_guard | tempco | 1 | 182 | 6.6 | 6.64 (tt) |
+| needle_guard | flow | 1 | 139 | 5.1 | 5.06 (tt) |
+| needle_guard | enblq | 3 | 119 | 4.4 | 1.51 (ss_cold) |
+| needle_guard | vddok_step | 3 | 113 | 4.1 | 1.63 (ss_cold) |
+| needle_guard | glitch | 3 | 110 | 4.0 | 1.43 (ss_cold) |
+| needle_guard | model | 1 | 97 | 3.6 | 3.55 (tt) |
+| powerup | ramp10 | 3 | 93 | 3.4 | 1.16 (tt_vdd_2.7) |
+| needle_guard, fault bg_res_trim_length | ramp10 | 3 | 92 | 3.3 | 1.34 (ff_hot) |
+| bg_res | res_ratio | 90 | 72 | 2.6 | 0.05 (tt_sample_13) |
+| needle_guard, fault vdd_cmp_wrong_tap | vddok_ramp | 3 | 65 | 2.4 | 0.90 (ff_hot) |
+| needle_guard | loop | 3 | 47 | 1.7 | 0.72 (ss_cold) |
+| needle_guard, fault release_one_flop_sync | logic | 1 | 44 | 1.6 | 1.59 (tt) |
+| needle_guard | logic | 1 | 38 | 1.4 | 1.39 (tt) |
+| needle_guard | iq | 1 | 25 | 0.9 | 0.90 (tt) |
+| needle_guard | start_leak | 1 | 22 | 0.8 | 0.80 (ff_hot) |
+| bg_start | start_alone | 3 | 1 | 0.0 | 0.02 (ss_cold) |
+| bg_pnp | pnp_dvbe | 3 | 1 | 0.0 | 0.01 (ss_cold) |
+unit: 27.4 s
+longest run: 23.94 units (needle_guard sequence ss_cold)
+total: 1274 units
 
-Neither of the budget's two figures is met (signoff/pending, ci_time): the total is 856 units
-against 300, and the longest run, the sequence at ss_cold, is 16.2 units against 16. restart keeps
+Neither of the budget's two figures is met (signoff/pending, ci_time): the total is 1274 units
+against 300, and the longest run, the sequence at ss_cold, is 23.9 units against 16. restart keeps
 `.option trtol=1`, without which one ss_cold sample fell into the kit resistor's false solution and
-five changed their wrong states (doc/failures.rst), and costs 326 units over its 90 runs; ramp1ms
-(145 units; every run ended, the longest 7.0 units) stays at its 0.5 us step, since no cheaper deck
+five changed their wrong states (doc/failures.rst), and costs 516 units over its 90 runs; ramp1ms
+(222 units; every run ended, the longest 11.4 units) stays at its 0.5 us step, since no cheaper deck
 held its figures within 1% of their windows, its own step not being converged either
 (ramp1ms_time_step). ramp10 is the unit itself; its 30 runs at a 10 ns step at ss_cold
-(enbl_ramp10_step10ns_mismatch) take 78 units, up to 2.96 units a run, and its 30 runs at ff,
-125 C, 2.7 V (enbl_ramp10_2v7_mismatch) 20. The sequence's clock is a sine with no breakpoints
+(enbl_ramp10_step10ns_mismatch) take 110 units, up to 4.22 units a run, and its 30 runs at ff,
+125 C, 2.7 V (enbl_ramp10_2v7_mismatch) 42. The sequence's clock is a sine with no breakpoints
 and its steps grow where nothing moves; a pacer keeps them short where the VCC-absent clamp lets go,
-which costs it about 30% more rows than at commit 3d900d7. enbl_od runs at `trtol=1` (36 units),
+which costs it about 30% more rows than at commit 3d900d7. enbl_od runs at `trtol=1` (57 units),
 against 20 units without it in the CI run of commit b9ef16f.
 
 `make crossings` runs each block's shortest bench at the corner crossings (outside CI) and writes
