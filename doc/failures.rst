@@ -692,6 +692,24 @@ ENBL twice on the 1 ms ramp at ss_cold
    there before the change was not examined. Open; no row counts
    ENBL's rises on the 1 ms ramp, and the datasheet states them.
 
+ENBL in the tap's dip at ss, -40 C, VCC 3.6 V
+   Symptom: at ss, -40 C with VCC at 3.6 V, mismatch sample 25, ENBL rose with the tap 16.79% under
+   final on the 10 us ramp at a 20 ns largest step (16.67% at 10 ns, 16.74% at 5 ns), every other
+   sample at most 7.39% (sample 14), nominal 1.76% (``signoff sim signoff/needle_guard.toml ramp10
+   --corner ss_cold --at vdd=3.6 --at tmax=20n --samples 30``, commit af0cfea, 2026-12-28, drawn
+   core; row enbl_ramp10_3v6_mismatch). The same deck over the 30 samples at tt and at ff, both at
+   -40 C and 3.6 V (``--corner tt --at temp=-40``, ``--corner ff_hot --at temp=-40``, passives as
+   in those corners): at most 11.64% at tt (sample 25, next 7.10%) and 9.75% at ff (sample 23,
+   next 8.45%); ENBL and RST_N rose once in every run. The same runs show releases later than
+   10 us under mismatch at ss, -40 C, 3.6 V (12.72 us in sample 12, 10.40 to 10.73 us in samples 3,
+   8, 18, 21 and 27) and at tt, -40 C, 3.6 V (10.19 us in sample 12); no row runs the release
+   under mismatch with VCC at 3.6 V. Cause, from a copy of the sample 25 run with enbl_cmp's
+   nodes saved: LOOP_OK rose 3.64 us after VCC crossed 2.7 V with the tap near final, the tap fell
+   to 17.3% under final 0.9 us later, rose to 14.1% over at 6.6 us and came back within 10% at
+   7.2 us. Through the dip the mirror's diode node, charged by the tail boost and by the pair's
+   tail node as it falls after the boost, held X low and DROP high (the drop at 0.55 of its final
+   value), and ENBL rose on the delayed LOOP_OK, 0.94 us after LOOP_OK.
+
 Benches
 -------
 
