@@ -79,7 +79,8 @@ Pins
    * - ENBL
      - output
      - VCC
-     - reference within 10% of final and loop closed
+     - reference within 10% of final and loop closed; at the cold crossings with VCC at 3.6 V it can
+       rise with the reference up to 16.8% under final under mismatch (ss, -40 C, sample 25; unmet)
    * - VCC_OK
      - output
      - VCC
@@ -209,7 +210,7 @@ corner. The complete table, every row with its samples' mean and sigma, is
      - 1.07
      - 1.03
      - 3.77
-     - 7.66 (ss_cold sample 25); 8.38 there at a 10 ns step; 4.41 at ff, 125 C, VCC 2.7 V (sample 18)
+     - 7.66 (ss_cold sample 25); 8.38 there at a 10 ns step; 4.41 at ff, 125 C, VCC 2.7 V (sample 18); 16.79 at ss, -40 C, VCC 3.6 V (sample 25, unmet)
    * - Tap error at the ENBL rising edge, 1 ms ramp (%)
      - at most 10
      - 1.36
@@ -449,9 +450,9 @@ cold start. On a VCC ramp, with VDD at 1.8 V, in this order (the figures follow 
 3. When the mirror is near its running level the hold lets go, LOOP_OK may rise, and the tail
    boost ends on it.
 4. ENBL rises once the drop across R22 is above its threshold and LOOP_OK has been high for the
-   gate's delay, which waits out the mirror's settling after the boost and, at ss_cold, the tap's
-   dip after LOOP_OK (0.66 us at ff_hot, 0.92 us at tt, 1.41 us at ss_cold; development runs of
-   ramp10 at a 10 ns step, commit 83fec10).
+   gate's delay, which waits out the mirror's settling after the boost and, at ss_cold with VCC at
+   2.7 V, the tap's dip after LOOP_OK (0.66 us at ff_hot, 0.92 us at tt, 1.41 us at ss_cold;
+   development runs of ramp10 at a 10 ns step, commit 83fec10).
 5. ENBL_Q follows ENBL after about 2 us (at least three time constants of the loaded V06, row
    enblq_delay), so both brown-out comparators have seen a valid V06.
 6. VCC_OK, VDD_OK and RST_N rise; RSTN_1V8 follows on VDD.
@@ -524,6 +525,12 @@ Every row below is missed in the CI run of commit 83fec10 (2026-12-27) and liste
   comparator's tail boost dips the tap. ENBL rises once on the 10 us ramp, with the tap within
   7.7% of final at worst (ss_cold sample 25, whose tap dips 15.8% under final after LOOP_OK), and
   within 8.4% there at a 10 ns time step (row enbl_ramp10_step10ns_mismatch).
+- ENBL at the cold crossings with VCC at 3.6 V: under mismatch ENBL rises with the tap up to 16.8%
+  under final at ss, -40 C, 3.6 V (sample 25, row enbl_ramp10_3v6_mismatch; signoff sim of commit
+  af0cfea) and 11.6% at tt, -40 C, 3.6 V (sample 25, a development run with no row). There the tap
+  swings 17% under and 14% over final in the 3.5 us after LOOP_OK, and ENBL rises on the delayed
+  LOOP_OK in the dip while the comparator's mirror still reads the drop as high; three changes of
+  the comparator did not mend it (doc/failures.rst).
 - Cold starts at ss_cold: from VDD up and VCC at 0 V the reset is released 9.0 us after VCC
   crosses 2.7 V (9.6 us with VCC ramped to 3.6 V), but a cold start after a 20 us VCC-off gap or
   the fast switch-off releases 10.4 us after it in the sequence (row function, 2 wrong states at

@@ -208,6 +208,12 @@ named in the README.
      - Moderate
      - The delay's inverter trips on one bias unit, not against a PMOS; gate 16 to 17.6 um2.
      - enbl_ramp10_step10ns_mismatch
+   * - FC11
+     - At ss, -40 C, 3.6 V, sample 25, ENBL rose in the tap's dip after LOOP_OK, 16.8% under final.
+     - Serious
+     - None kept; the core's swing after LOOP_OK decides, and three comparator changes failed
+       (doc/failures.rst). Open.
+     - enbl_ramp10_3v6_mismatch
    * - DR13
      - An upper bound on the ENBL drop is crossed by an allowed 5% overshoot.
      - Serious

@@ -698,17 +698,57 @@ ENBL in the tap's dip at ss, -40 C, VCC 3.6 V
    sample at most 7.39% (sample 14), nominal 1.76% (``signoff sim signoff/needle_guard.toml ramp10
    --corner ss_cold --at vdd=3.6 --at tmax=20n --samples 30``, commit af0cfea, 2026-12-28, drawn
    core; row enbl_ramp10_3v6_mismatch). The same deck over the 30 samples at tt and at ff, both at
-   -40 C and 3.6 V (``--corner tt --at temp=-40``, ``--corner ff_hot --at temp=-40``, passives as
-   in those corners): at most 11.64% at tt (sample 25, next 7.10%) and 9.75% at ff (sample 23,
-   next 8.45%); ENBL and RST_N rose once in every run. The same runs show releases later than
-   10 us under mismatch at ss, -40 C, 3.6 V (12.72 us in sample 12, 10.40 to 10.73 us in samples 3,
-   8, 18, 21 and 27) and at tt, -40 C, 3.6 V (10.19 us in sample 12); no row runs the release
-   under mismatch with VCC at 3.6 V. Cause, from a copy of the sample 25 run with enbl_cmp's
-   nodes saved: LOOP_OK rose 3.64 us after VCC crossed 2.7 V with the tap near final, the tap fell
-   to 17.3% under final 0.9 us later, rose to 14.1% over at 6.6 us and came back within 10% at
-   7.2 us. Through the dip the mirror's diode node, charged by the tail boost and by the pair's
-   tail node as it falls after the boost, held X low and DROP high (the drop at 0.55 of its final
-   value), and ENBL rose on the delayed LOOP_OK, 0.94 us after LOOP_OK.
+   -40 C and 3.6 V (``--corner tt --at temp=-40``, ``--corner ff_hot --at temp=-40``, passives as in
+   those corners): at most 11.64% at tt (sample 25, next 7.10%) and 9.75% at ff (sample 23, next
+   8.45%); ENBL and RST_N rose once in every run. The same runs show releases later than 10 us under
+   mismatch: in 11 of the 30 samples at ss, -40 C, 3.6 V (12.72 us in sample 12, 10.00 to 10.73 us
+   in samples 3, 8, 10, 11, 13, 17, 18, 21, 27 and 29) and at tt, -40 C, 3.6 V (10.19 us in sample
+   12); no row runs the release under mismatch with VCC at 3.6 V. Cause, from a copy of the sample
+   25 run with enbl_cmp's nodes saved: LOOP_OK rose 3.64 us after VCC crossed 2.7 V (at half of VCC)
+   with the tap 4% under final and falling, the tap fell to 17.3% under final 0.9 us later, rose to
+   14.1% over at 6.6 us and came back within 10% at 7.2 us. Through the dip the mirror's diode node,
+   charged by the tail boost and by the pair's tail node as it falls after the boost, held X low and
+   DROP high (the drop at 0.55 of its final value), and ENBL rose 0.2 us after the delayed LOOP_OK,
+   which came 0.94 us after LOOP_OK.
+
+   The dip is the core's: in copies of that run with enbl_cmp replaced (20 ns step, 2026-12-28) the
+   tap fell 20.9% under final with the tail boost left on throughout, and 20.2% under with the
+   comparator's inputs fed through ideal buffers (a diagnostic, not a design). And the drop across
+   R22 lags the tap as it comes back: it crosses the threshold (0.864 of final) about 5.78 us after
+   the crossing, with the tap already 1.7% over final, and the tap passes 10% over at 6.15 us. So a
+   comparator that reads the drop at once would give about 2% there, and one that needs more than
+   0.35 us after the drop's crossing gives ENBL in the overshoot; a longer delay of LOOP_OK does not
+   help either, as the tap is back within 10% only at 7.2 us and ENBL_Q's delay then puts the
+   release past 10 us (as with the larger delay capacitor under "ENBL early after LOOP_OK at ff, 125
+   C, 2.7 V"). Three attempts, each in copies of the sample 25 run folder with enbl_cmp replaced, 20
+   ns step, 2026-12-28; none kept:
+
+   - Mirror units on XD and X while the boost is on, 23:5 as the mirror (L 1, W 73.6 and 16),
+     switched off after the boost by a second inverter on LOOP_OK's inverse: XD stayed at 0.866 V
+     during the boost (0.871 V final), but as the boost ends the pair's tail node falls by 150 mV
+     and its several pF discharge through the pair into the mirror, so XD rose to 0.904 V and DROP
+     was high through the dip again: 16.42% (W 147 and 32: 15.71%, ENBL twice).
+   - A faster mirror: units of 2/10 in place of 4/20 (the same current density, a quarter of the
+     gate area), an NMOS clamp (0.42/8) on X, the threshold buffer's PMOS at 0.42/4, four copies on
+     YL and six bias units on ENBL's pull-up. The threshold stays close (``signoff sim ... enbl_od
+     --corner tt,ss_cold,ff_hot``, 30 samples each: overdrive 6.63 to 11.80, 4.65 to 9.77 and 7.30
+     to 15.50 mV, against 6.82 to 11.38, 6.03 to 10.85 and 5.39 to 14.11 mV as built), and the
+     comparator now reads the dip, but about 0.25 us after the delayed LOOP_OK: ENBL rose at 4.74
+     us, fell, and rose again at 6.59 us with the tap 15.0% over final (row figure 16.62%, release
+     9.90 us). With units of 1.5/7.5, the clamp and the buffer alone, ENBL rose once, at 7.12 us,
+     11.05% over final, and the release came at 10.15 us.
+   - The second stage's input device xc1 at 0.42/1, so that X trips 80 mV under its clamp, with
+     units of 1.5/7.5: DROP rose at 6.15 us, 0.37 us after the drop reached 0.864 of its final
+     value, and over the 30 samples at ss, -40 C, 3.6 V the figure was 11.78% (sample 25; next
+     6.83%), release 9.44 us nominal (``signoff sim ... ramp10 --corner ss_cold --at vdd=3.6 --at
+     tmax=20n --samples 30`` on a copy of the tree). But the clamp's current at the trip lowers the
+     threshold: overdrive 13.24 to 23.23, 9.13 to 19.43 and 20.27 to 30.53 mV at tt, ss_cold and
+     ff_hot, so ENBL rose with the drop well under 0.85 of its regulated value (DR4).
+
+   Open: the row stays unmet at 16.79%. Its cause is the tap's swing of 17% under and 14% over final
+   in the 3.5 us after LOOP_OK at the cold crossings with VCC at 3.6 V, the same start-up of the
+   core as the overshoot rows (startup_overshoot, crossing_startup_overshoot), which a comparator on
+   the drop across R22 with the threshold of DR4 cannot time ENBL within.
 
 Benches
 -------

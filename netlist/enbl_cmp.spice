@@ -106,12 +106,13 @@ xdrp DROP YLB VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xdrn DROP YLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LOOP_OK delayed on its rise for the gate
-* the boost's end steps the tail down from 1.1 to 4.5 uA to 0.5 uA; the mirror's diode node (about 2500 um2
-* of gates) holds its charge for several tenths of a microsecond, the output units keep sinking the boosted
+* the boost's end steps the tail down from 1.1 to 4.5 uA to 0.5 uA; the mirror's diode node (about 2500 um2 of
+* gates) holds its charge for several tenths of a microsecond, the output units keep sinking the boosted
 * current and X falls, so DROP reads high whatever the drop; the gate waits for the mirror to settle, and at
-* ss_cold for the tap's dip after LOOP_OK. Four bias units in series (60 nA at tt) charge a 17.6 um2 gate to
-* the inverter's trip: LOOP_OK to the delayed LOOP_OK takes about 0.66 us at ff_hot, 0.80 us there with VCC at
-* 2.7 V, 0.92 us at tt and 1.41 us at ss_cold (ramp10, 10 ns step).
+* ss_cold for the tap's dip after LOOP_OK; at -40 C with VCC at 3.6 V the dip outlasts it (doc/failures.rst).
+* Four bias units in series (60 nA at tt) charge a 17.6 um2 gate to the inverter's trip: LOOP_OK to the
+* delayed LOOP_OK takes about 0.66 us at ff_hot, 0.80 us there with VCC at 2.7 V, 0.92 us at tt and 1.41 us at
+* ss_cold (ramp10, 10 ns step).
 * LD sits at VCC or VSS, so the chain draws current only while LOOP_OK is low
 xdli_p LB LOOP_OK VCC VCC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdli_n LB LOOP_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

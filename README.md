@@ -47,7 +47,7 @@ tail boost ends on it, latched until the bias or the hold returns.
 | VCC, VSS | supply | 3.3 V | monitor supply and its one ground |
 | VDD | input | 1.8 V | watched core rail; feeds div_vdd, the down-shifters and vdd_por only |
 | V12, V10, V08, V06, V05, V04 | output | analog | taps; no DC load, up to 0.5 pF each |
-| ENBL | output | VCC | reference within 10% of final and the loop closed |
+| ENBL | output | VCC | reference within 10% of final and the loop closed; at the cold crossings with VCC at 3.6 V it can rise with the reference up to 16.8% under final under mismatch (ss, -40 C, sample 25; unmet, pending) |
 | VCC_OK | output | VCC | VCC above its falling threshold (2.4 V), with hysteresis, once ENBL_Q is high |
 | VDD_OK | output | VCC | VDD above its falling threshold (1.5 V), with hysteresis, while VCC_OK's comparator and ENBL_Q are high |
 | RST_N | output | VCC | low = reset; high when ENBL_Q and both comparators are high |
