@@ -147,7 +147,7 @@ capacitors high) and ff_hot (fast, 3.6 V, 125 C, resistors and capacitors low). 
 Electrical characteristics
 --------------------------
 
-Figures of the CI run of commit 83fec10 (2026-12-27), the four core leaves simulated from their
+Figures of the CI run of commit 0e1a768 (2026-12-28), the four core leaves simulated from their
 extracted layouts (capacitance only) and the rest from the schematic with estimated wire loads. Min
 and max are over the three corners; mismatch rows give the worst of 30 fixed-seed samples at each
 corner. The complete table, every row with its samples' mean and sigma, is
@@ -515,7 +515,7 @@ Curves
 Known limits
 ------------
 
-Every row below is missed in the CI run of commit 83fec10 (2026-12-27) and listed in
+Every row below is missed in the CI run of commit 0e1a768 (2026-12-28) and listed in
 ``signoff/pending`` with its reason; none is waived. The verdict of that run is not a sign-off.
 
 - Start-up overshoot: V12 overshoots its final value by 17.2% at ss_cold and 8.1% at tt on the
@@ -526,8 +526,8 @@ Every row below is missed in the CI run of commit 83fec10 (2026-12-27) and liste
   7.7% of final at worst (ss_cold sample 25, whose tap dips 15.8% under final after LOOP_OK), and
   within 8.4% there at a 10 ns time step (row enbl_ramp10_step10ns_mismatch).
 - ENBL at the cold crossings with VCC at 3.6 V: under mismatch ENBL rises with the tap up to 16.8%
-  under final at ss, -40 C, 3.6 V (sample 25, row enbl_ramp10_3v6_mismatch; signoff sim of commit
-  af0cfea) and 11.6% at tt, -40 C, 3.6 V (sample 25, a development run with no row). There the tap
+  under final at ss, -40 C, 3.6 V (sample 25, row enbl_ramp10_3v6_mismatch; CI run of commit
+  0e1a768) and 11.6% at tt, -40 C, 3.6 V (sample 25, a development run with no row). There the tap
   swings 17% under and 14% over final in the 3.5 us after LOOP_OK, and ENBL rises on the delayed
   LOOP_OK in the dip while the comparator's mirror still reads the drop as high; three changes of
   the comparator did not mend it (doc/failures.rst).
@@ -551,5 +551,5 @@ Every row below is missed in the CI run of commit 83fec10 (2026-12-27) and liste
   of commit 83fec10) show overshoot of up to 37.8% at ss, -40 C, 3.6 V and assist leakage of 107
   to 284 nA read early in the bench's window; ENBL_Q's delay is 2.39 constants of V06 at ff,
   125 C, 2.7 V, against 3; the 10 us ramp's 50 ns time step moves the ENBL error by 5.6% when
-  halved; CI's account is 1274 units against 300 (signoff/pending, ci_time).
+  halved; CI's account is 1115 units against 300 (signoff/pending, ci_time).
 - All offsets and accuracies are before trim; the trim of R3 is later work.

@@ -1099,3 +1099,12 @@ Statements the runs did not bear out
    what its run shows: single edges on the 10 us ramp, the 1 ms ramp's double ENBL before VCC_OK
    rises, the diode with its nodes under 1 V, the hysteresis rows read on 2 mV/us ramps with the
    comparators' delay included, and the review's figures from the CI run of commit 7ce279b.
+
+Datasheet table without its sampled rows at a setting
+   Symptom: ``doc/datasheet_table.rst`` from the CI run of commit 0e1a768 had no line for the rows
+   enbl_ramp10_2v7_mismatch, enbl_ramp10_step10ns_mismatch and enbl_ramp10_3v6_mismatch, and the
+   table from the CI run of commit 83fec10 none for the first two, with no error. Cause:
+   ``doc/datasheet_table.py`` gathered a sampled row's values by the bare corner name, so values
+   read at "ss_cold tmax=20n vdd=3.6" matched no corner and the row gave no line. Fix: one line a
+   case, the corner with its settings, and an error where some of a row's values land on no line
+   (tests/test_datasheet_table.py); the table was written again from the same run.

@@ -198,3 +198,24 @@ def test_at_setting_with_a_suffix_and_no_number_fails(tmp_path):
                         f"enbl_ramp10_step10ns_mismatch,{where},4.0,%,schematic\n")
         with pytest.raises(datasheet_table.TableError):
             datasheet_table.read_values(path, rows, corners)
+
+
+def test_sampled_row_with_at_gets_a_line_a_case(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "enbl_ramp10_3v6_mismatch,ss_cold tmax=20n vdd=3.6 sample 2,4.0,%,schematic\n"
+                    "enbl_ramp10_3v6_mismatch,ss_cold tmax=20n vdd=3.6 sample 1,16.0,%,schematic\n"
+                    "enbl_ramp10_step10ns_mismatch,ss_cold tmax=10n sample 1,8.0,%,schematic\n")
+    text = datasheet_table.render(path, "test")
+    (line,) = lines_of(text, "enbl_ramp10_3v6_mismatch")
+    assert line[2:9] == ["ss_cold tmax=20n vdd=3.6, samples", "4", "10", "16", "8.4853",
+                         "2 of 30", "schematic"]
+    (line,) = lines_of(text, "enbl_ramp10_step10ns_mismatch")
+    assert line[2:9] == ["ss_cold tmax=10n, samples", "8", "8", "8", "", "1 of 30", "schematic"]
+
+
+def test_sampled_values_at_no_corner_fail():
+    row = {"name": "tap_mismatch", "samples": 30}
+    entries = [("nocorner", 1, 1.2, "V", "schematic", "", None)]
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.table_lines(row, entries, ["tt", "ss_cold", "ff_hot"])

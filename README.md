@@ -68,8 +68,8 @@ three VCC-domain outputs low.
 
 ## Results
 
-The figures come from the CI run of commit 83fec10 (`.ci/run`, that is `make test`, on a clean clone
-with an empty HOME, 2026-12-27), copied from its `build/signoff/needle_guard/spec/table.md`, with
+The figures come from the CI run of commit 0e1a768 (`.ci/run`, that is `make test`, on a clean clone
+with an empty HOME, 2026-12-28), copied from its `build/signoff/needle_guard/spec/table.md`, with
 the ramp of the two hysteresis rows added. Every bench gives res_xhigh_po the kit's body
 temperature coefficient, which ngspice drops (`bench/res_tc.py`), and every whole-monitor bench
 starts from the state in use, VDD up and VCC at 0 V, which the measurement checks at the ramp's start (`bench/measure.py`). In that run the four
@@ -120,6 +120,7 @@ are the reset logic's, run once.
 | release_vdd_up | at most 10 | 9.572 | us | ss_cold vdd=3.6 | met on the schematic |
 | enbl_ramp10_2v7_mismatch | at most 10 | 4.4123 | % | ff_hot vdd=2.7 sample 18 | met on the schematic |
 | enbl_ramp10_step10ns_mismatch | at most 10 | 8.3773 | % | ss_cold tmax=10n sample 25 | met on the schematic |
+| enbl_ramp10_3v6_mismatch | at most 10 | 16.791 | % | ss_cold tmax=20n vdd=3.6 sample 25 | missed on the schematic, pending |
 | startup_overshoot | at most 5 | 17.247 | % | ss_cold | missed on the schematic, pending |
 | startup_overshoot_mismatch | at most 5 | 23.15 | % | ss_cold sample 30 | missed on the schematic, pending |
 | enbl_once | at least 1, at most 1 | 1 |  | tt | met on the schematic |
@@ -205,55 +206,57 @@ configuration in `signoff/` (the whole monitor, then each drawn cell), and last 
 CI's simulation is counted in units of one ramp10 run at tt timed in the same CI run, so that
 machines of different speed compare. A run's time is from its command file
 to its log's last write in its run folder; each run is one ngspice thread, and signoff runs one a
-core, so that is the simulator's CPU time. The account of the CI run of commit bd88f62 (`.ci/run` on
+core, so that is the simulator's CPU time. The account of the CI run of commit 0e1a768 (`.ci/run` on
 a clean clone with an empty HOME, 8 cores, this machine, 2026-12-28, nothing else running): the unit
-was 27.4 s; `make` and `make test` took 77 minutes of wall time and 586 CPU minutes in all (bash's
-`time`). The CI run of commit 83fec10 on the same machine gave 856 units, but its unit's run shared
-the cores with a `make crossings` run (unit 41.2 s), so it read low.
+was 28.7 s; `make` and `make test` took 71 minutes of wall time and 536 CPU minutes in all (bash's
+`time`). The CI run of commit bd88f62, on the same netlists less the row enbl_ramp10_3v6_mismatch,
+gave 1274 units at a unit of 27.4 s on the same machine, against 1048 here without that row, so the
+account of the same work moves by up to a fifth from run to run.
 
 | configuration | bench | runs | seconds | units | longest run, units |
 |---|---|---|---|---|---|
-| needle_guard | restart | 90 | 14143 | 515.5 | 7.21 (ss_cold_sample_13) |
-| needle_guard | ramp10 | 155 | 7011 | 255.6 | 4.22 (ss_cold_tmax_10n_sample_2) |
-| needle_guard | ramp1ms | 93 | 6096 | 222.2 | 11.38 (ff_hot_sample_5) |
-| needle_guard | vddok_ramp | 93 | 2409 | 87.8 | 1.28 (ss_cold_sample_21) |
-| needle_guard | sequence | 3 | 1833 | 66.8 | 23.94 (ss_cold) |
-| needle_guard | enbl_od | 90 | 1568 | 57.2 | 0.85 (tt_sample_1) |
-| needle_guard | vccok | 3 | 221 | 8.0 | 2.99 (ss_cold) |
-| bg_ota | ota_alone | 90 | 212 | 7.7 | 0.18 (tt_sample_29) |
-| needle_guard | ota_offset | 30 | 184 | 6.7 | 0.30 (tt_sample_24) |
-| needle_guard | tempco | 1 | 182 | 6.6 | 6.64 (tt) |
-| needle_guard | flow | 1 | 139 | 5.1 | 5.06 (tt) |
-| needle_guard | enblq | 3 | 119 | 4.4 | 1.51 (ss_cold) |
-| needle_guard | vddok_step | 3 | 113 | 4.1 | 1.63 (ss_cold) |
-| needle_guard | glitch | 3 | 110 | 4.0 | 1.43 (ss_cold) |
-| needle_guard | model | 1 | 97 | 3.6 | 3.55 (tt) |
-| powerup | ramp10 | 3 | 93 | 3.4 | 1.16 (tt_vdd_2.7) |
-| needle_guard, fault bg_res_trim_length | ramp10 | 3 | 92 | 3.3 | 1.34 (ff_hot) |
-| bg_res | res_ratio | 90 | 72 | 2.6 | 0.05 (tt_sample_13) |
-| needle_guard, fault vdd_cmp_wrong_tap | vddok_ramp | 3 | 65 | 2.4 | 0.90 (ff_hot) |
-| needle_guard | loop | 3 | 47 | 1.7 | 0.72 (ss_cold) |
-| needle_guard, fault release_one_flop_sync | logic | 1 | 44 | 1.6 | 1.59 (tt) |
-| needle_guard | logic | 1 | 38 | 1.4 | 1.39 (tt) |
-| needle_guard | iq | 1 | 25 | 0.9 | 0.90 (tt) |
-| needle_guard | start_leak | 1 | 22 | 0.8 | 0.80 (ff_hot) |
-| bg_start | start_alone | 3 | 1 | 0.0 | 0.02 (ss_cold) |
+| needle_guard | restart | 90 | 11935 | 416.2 | 6.22 (ss_cold_sample_30) |
+| needle_guard | ramp10 | 185 | 7988 | 278.6 | 4.26 (ss_cold_tmax_10n_sample_30) |
+| needle_guard | ramp1ms | 93 | 5722 | 199.6 | 10.73 (ff_hot_sample_5) |
+| needle_guard | vddok_ramp | 93 | 2032 | 70.9 | 1.04 (ss_cold_sample_1) |
+| needle_guard | sequence | 3 | 1586 | 55.3 | 20.17 (ss_cold) |
+| needle_guard | enbl_od | 90 | 1110 | 38.7 | 0.61 (tt_sample_4) |
+| needle_guard | vccok | 3 | 248 | 8.7 | 3.07 (tt) |
+| bg_ota | ota_alone | 90 | 184 | 6.4 | 0.14 (ss_cold_sample_27) |
+| needle_guard | tempco | 1 | 142 | 4.9 | 4.95 (tt) |
+| needle_guard | ota_offset | 30 | 122 | 4.3 | 0.21 (tt_sample_25) |
+| needle_guard | enblq | 3 | 110 | 3.8 | 1.44 (ss_cold) |
+| needle_guard | glitch | 3 | 101 | 3.5 | 1.24 (ss_cold) |
+| needle_guard | vddok_step | 3 | 101 | 3.5 | 1.40 (ss_cold) |
+| needle_guard | flow | 1 | 94 | 3.3 | 3.26 (tt) |
+| needle_guard, fault bg_res_trim_length | ramp10 | 3 | 93 | 3.3 | 1.20 (ff_hot) |
+| needle_guard, fault vdd_cmp_wrong_tap | vddok_ramp | 3 | 76 | 2.6 | 0.94 (ss_cold) |
+| powerup | ramp10 | 3 | 75 | 2.6 | 1.00 (tt_vdd_2.7) |
+| bg_res | res_ratio | 90 | 58 | 2.0 | 0.04 (tt_sample_3) |
+| needle_guard | model | 1 | 56 | 2.0 | 1.96 (tt) |
+| needle_guard | loop | 3 | 35 | 1.2 | 0.56 (ss_cold) |
+| needle_guard, fault release_one_flop_sync | logic | 1 | 33 | 1.2 | 1.16 (tt) |
+| needle_guard | logic | 1 | 30 | 1.0 | 1.04 (tt) |
+| needle_guard | start_leak | 1 | 25 | 0.9 | 0.89 (ff_hot) |
+| needle_guard | iq | 1 | 21 | 0.7 | 0.73 (tt) |
+| bg_start | start_alone | 3 | 1 | 0.0 | 0.01 (tt) |
 | bg_pnp | pnp_dvbe | 3 | 1 | 0.0 | 0.01 (ss_cold) |
-unit: 27.4 s
-longest run: 23.94 units (needle_guard sequence ss_cold)
-total: 1274 units
+unit: 28.7 s
+longest run: 20.17 units (needle_guard sequence ss_cold)
+total: 1115 units
 
-Neither of the budget's two figures is met (signoff/pending, ci_time): the total is 1274 units
-against 300, and the longest run, the sequence at ss_cold, is 23.9 units against 16. restart keeps
+Neither of the budget's two figures is met (signoff/pending, ci_time): the total is 1115 units
+against 300, and the longest run, the sequence at ss_cold, is 20.2 units against 16. restart keeps
 `.option trtol=1`, without which one ss_cold sample fell into the kit resistor's false solution and
-five changed their wrong states (doc/failures.rst), and costs 516 units over its 90 runs; ramp1ms
-(222 units; every run ended, the longest 11.4 units) stays at its 0.5 us step, since no cheaper deck
+five changed their wrong states (doc/failures.rst), and costs 416 units over its 90 runs; ramp1ms
+(200 units; every run ended, the longest 10.7 units) stays at its 0.5 us step, since no cheaper deck
 held its figures within 1% of their windows, its own step not being converged either
 (ramp1ms_time_step). ramp10 is the unit itself; its 30 runs at a 10 ns step at ss_cold
-(enbl_ramp10_step10ns_mismatch) take 110 units, up to 4.22 units a run, and its 30 runs at ff,
-125 C, 2.7 V (enbl_ramp10_2v7_mismatch) 42. The sequence's clock is a sine with no breakpoints
+(enbl_ramp10_step10ns_mismatch) take 97 units, up to 4.26 units a run, its 30 runs at ff,
+125 C, 2.7 V (enbl_ramp10_2v7_mismatch) 30, and its 30 runs at ss, -40 C, 3.6 V at a 20 ns step
+(enbl_ramp10_3v6_mismatch) 67, up to 2.52 units a run. The sequence's clock is a sine with no breakpoints
 and its steps grow where nothing moves; a pacer keeps them short where the VCC-absent clamp lets go,
-which costs it about 30% more rows than at commit 3d900d7. enbl_od runs at `trtol=1` (57 units),
+which costs it about 30% more rows than at commit 3d900d7. enbl_od runs at `trtol=1` (39 units),
 against 20 units without it in the CI run of commit b9ef16f.
 
 `make crossings` runs each block's shortest bench at the corner crossings (outside CI) and writes
