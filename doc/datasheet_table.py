@@ -153,16 +153,16 @@ def table_lines(row, entries, corners):
         typ = by_corner.get("tt")
         return [(cases, number(least), number(typ), number(greatest), "", str(count), netlist)]
     # one line a case: the corner, with a row's at-settings after it ("ss_cold vdd=3.6")
-    lines = []
+    lines, placed = [], 0
     for corner in corners:
         for case in sorted({entry[0] for entry in entries if entry[0].split(" ")[0] == corner}):
             mine = [entry for entry in entries if entry[0] == case]
+            placed += len(mine)
             count, mean, sigma, least, greatest = statistics([entry[2] for entry in mine])
             of = f" of {row['samples']}" if count != row["samples"] else ""
             lines.append((f"{case}, samples", number(least), number(mean), number(greatest),
                           number(sigma), f"{count}{of}",
                           ", ".join(sorted({entry[4] for entry in mine}))))
-    placed = sum(int(line[5].split(" ")[0]) for line in lines)
     if placed != len(entries):
         raise TableError(f"row {row['name']}: {len(entries) - placed} values at no corner")
     return lines
